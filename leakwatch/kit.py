@@ -1,0 +1,295 @@
+"""The process kit, found through $PDK_ROOT: corners, cell netlists, footprints and the
+shipped Liberty's header and cell groups (architecture §2, §3).
+
+A corner comes only from a shipped hd Liberty name that matches the strict pattern, and is
+cross-checked against that file's operating conditions; any other name in the folder (the
+`_ccsnoise` variants) is listed as skipped.
+"""
+from __future__ import annotations
+
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import InputError
+
+LIBRARY = "sky130_fd_sc_hd"
+PREFIX = LIBRARY + "__"
+DEFAULT_KIT = "sky130A"
+LIB_NAME = re.compile(r"^sky130_fd_sc_hd__(tt|ff|ss)_(n?\d+)C_(\d)v(\d\d)\.lib$")
+CORNER_NAME = re.compile(r"^(tt|ff|ss|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)$")
+SECTIONS = ("tt", "ff", "ss", "sf", "fs")
+
+
+@dataclass(frozen=True, order=True)
+class Corner:
+    process: str
+    temp: float
+    vdd: float
+
+    @property
+    def name(self) -> str:
+        t = int(round(self.temp))
+        tpart = f"n{abs(t):02d}" if t < 0 else f"{t:03d}"
+        mv = int(round(self.vdd * 100))
+        return f"{self.process}_{tpart}C_{mv // 100}v{mv % 100:02d}"
+
+
+def parse_corner(name: str) -> Corner:
+    """`tt_025C_1v80` -> Corner('tt', 25, 1.8); anything else is bad input."""
+    m = CORNER_NAME.fullmatch(name or "")
+    if not m:
+        raise InputError(f"corner name {name!r} does not parse (expected e.g. tt_025C_1v80, ss_n40C_1v28)")
+    proc, neg, temp, vi, vf = m.groups()
+    t = -int(temp) if neg else int(temp)
+    corner = Corner(proc, float(t), int(vi) + int(vf) / 100.0)
+    if corner.name != name:
+        raise InputError(f"corner name {name!r} does not parse: the kit writes it {corner.name}")
+    return corner
+
+
+@dataclass
+class Kit:
+    name: str
+    root: Path
+
+    @property
+    def hd(self) -> Path:
+        return self.root / "libs.ref" / LIBRARY
+
+    @property
+    def models(self) -> Path:
+        return self.root / "libs.tech" / "combined" / "sky130.lib.spice"
+
+    @property
+    def spinit(self) -> Path:
+        return self.root / "libs.tech" / "combined" / "spinit"
+
+    @property
+    def netlist(self) -> Path:
+        return self.hd / "spice" / f"{LIBRARY}.spice"
+
+    @property
+    def lef(self) -> Path:
+        return self.hd / "lef" / f"{LIBRARY}.lef"
+
+    def lib_path(self, corner: str) -> Path:
+        return self.hd / "lib" / f"{PREFIX}{corner}.lib"
+
+
+def open_kit(name: str = DEFAULT_KIT) -> Kit:
+    root_env = os.environ.get("PDK_ROOT")
+    if not root_env:
+        raise InputError("PDK_ROOT is not set; the kit is found through it")
+    root = Path(root_env) / name
+    if not root.is_dir():
+        raise InputError(f"kit {name!r} not found under $PDK_ROOT")
+    kit = Kit(name, root)
+    for need in (kit.models, kit.spinit, kit.netlist, kit.lef, kit.hd / "lib"):
+        if not need.exists():
+            raise InputError(f"kit {name!r} lacks {need.relative_to(root)}")
+    return kit
+
+
+# ---------------------------------------------------------------- corners
+
+def classify_lib_names(names: list[str]) -> tuple[dict[str, Corner], list[str]]:
+    """Split a listing of the lib folder into corners (by strict name) and skipped names."""
+    corners: dict[str, Corner] = {}
+    skipped: list[str] = []
+    for n in sorted(names):
+        m = LIB_NAME.fullmatch(n)
+        if not m:
+            skipped.append(n)
+            continue
+        c = parse_corner(f"{m.group(1)}_{m.group(2)}C_{m.group(3)}v{m.group(4)}")
+        corners[c.name] = c
+    return corners, skipped
+
+
+_HEAD_VOLT = re.compile(r"operating_conditions\s*\(\s*\"?([^\")]+)\"?\s*\)\s*\{(.*?)\}", re.S)
+
+
+def read_header_text(path: Path, limit: int = 1 << 16) -> str:
+    """The library's text before its first cell group (a few kB; never the whole file)."""
+    with open(path, "r", errors="replace") as f:
+        head = f.read(limit)
+    m = re.search(r"^\s*cell\s*\(", head, re.M)
+    if not m:
+        raise InputError(f"{path.name}: no cell group within the first {limit} bytes; not a cell library")
+    return head[: m.start()]
+
+
+def header_conditions(head: str, where: str) -> tuple[str, float, float]:
+    m = _HEAD_VOLT.search(head)
+    if not m:
+        raise InputError(f"{where}: header has no operating_conditions group")
+    body = m.group(2)
+    try:
+        v = float(re.search(r"\bvoltage\s*:\s*([-0-9.eE+]+)", body).group(1))
+        t = float(re.search(r"\btemperature\s*:\s*([-0-9.eE+]+)", body).group(1))
+    except AttributeError:
+        raise InputError(f"{where}: operating_conditions lacks voltage or temperature") from None
+    return m.group(1), v, t
+
+
+def list_corners(kit: Kit) -> tuple[dict[str, Corner], list[str]]:
+    """Corners of the shipped hd Liberty, each cross-checked with its header (R5)."""
+    names = [p.name for p in (kit.hd / "lib").iterdir()]
+    corners, skipped = classify_lib_names(names)
+    for cname, c in corners.items():
+        path = kit.lib_path(cname)
+        oc, v, t = header_conditions(read_header_text(path), path.name)
+        if abs(v - c.vdd) > 1e-6 or abs(t - c.temp) > 1e-6:
+            raise InputError(f"{path.name}: header says {v} V, {t} C; the name says {c.vdd} V, {c.temp} C")
+    return corners, skipped
+
+
+# ---------------------------------------------------------------- netlist and area
+
+def full_name(cell: str) -> str:
+    return cell if cell.startswith(PREFIX) else PREFIX + cell
+
+
+def short_name(cell: str) -> str:
+    return cell[len(PREFIX):] if cell.startswith(PREFIX) else cell
+
+
+def subckt_text(kit: Kit, cell: str) -> str:
+    """The cell's .subckt from the kit's hd SPICE, as it stands."""
+    name = full_name(cell)
+    text = kit.netlist.read_text()
+    m = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends\s*$", text, re.M | re.S | re.I)
+    if not m:
+        raise InputError(f"unknown cell {short_name(cell)!r}: no subcircuit in the kit's hd SPICE")
+    return m.group(0) + "\n"
+
+
+def extract_netlist(kit: Kit, cell: str, dest_dir: Path) -> Path:
+    """Write the cell's subcircuit into build/ (never committed); atomic."""
+    dest_dir.mkdir(parents=True, exist_ok=True)
+    dest = dest_dir / f"{full_name(cell)}.spice"
+    text = subckt_text(kit, cell)
+    if not dest.exists() or dest.read_text() != text:
+        tmp = dest.with_suffix(".tmp")
+        tmp.write_text(text)
+        tmp.replace(dest)
+    return dest
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list[str]
+    devices: list[tuple[str, str, str, str, str, str]]   # (name, d, g, s, b, model)
+
+    @property
+    def internal_nodes(self) -> list[str]:
+        nodes: list[str] = []
+        for _, d, g, s, b, _m in self.devices:
+            for n in (d, g, s, b):
+                if n not in self.ports and n not in nodes:
+                    nodes.append(n)
+        return nodes
+
+
+def parse_subckt(text: str) -> Subckt:
+    lines = [ln for ln in text.splitlines() if ln.strip() and not ln.startswith("*")]
+    head = lines[0].split()
+    if head[0].lower() != ".subckt":
+        raise InputError("netlist does not start with .subckt")
+    devices = []
+    for ln in lines[1:]:
+        tok = ln.split()
+        if tok[0].lower() == ".ends":
+            break
+        if tok[0][0].upper() not in "XM" or len(tok) < 6:
+            raise InputError(f"unparsed netlist line: {ln}")
+        devices.append((tok[0], tok[1], tok[2], tok[3], tok[4], tok[5]))
+    return Subckt(head[1], head[2:], devices)
+
+
+def cell_area(kit: Kit, cell: str) -> float:
+    name = full_name(cell)
+    text = kit.lef.read_text()
+    m = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}", text, re.M | re.S)
+    if not m:
+        raise InputError(f"unknown cell {short_name(cell)!r}: no MACRO in the kit's hd LEF")
+    s = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", m.group(1), re.M)
+    if not s:
+        raise InputError(f"{name}: LEF MACRO has no SIZE")
+    return round(float(s.group(1)) * float(s.group(2)), 6)
+
+
+# ---------------------------------------------------------------- shipped Liberty
+
+@dataclass
+class ShippedLibrary:
+    path: Path
+    header: dict            # library-level simple attributes
+    operating_conditions: dict
+    cells: dict = field(default_factory=dict)   # short name -> liberty Group
+
+
+def _group_span(text: str, start: int) -> int:
+    """Index just past the brace that closes the group whose header starts at `start`."""
+    try:
+        return _group_end(text, start)
+    except ValueError:
+        raise InputError("Liberty text ends inside a group, string or comment") from None
+
+
+def _group_end(text: str, start: int) -> int:
+    i = text.index("{", start)
+    depth = 0
+    n = len(text)
+    while i < n:
+        ch = text[i]
+        if ch == "{":
+            depth += 1
+        elif ch == "}":
+            depth -= 1
+            if depth == 0:
+                return i + 1
+        elif ch == "/" and text.startswith("/*", i):
+            i = text.index("*/", i) + 1
+        elif ch == '"':
+            i = text.index('"', i + 1)
+        i += 1
+    raise InputError("unbalanced braces in Liberty text")
+
+
+def read_shipped(path: Path, cells: list[str]) -> ShippedLibrary:
+    """Parse the shipped library's header and the named cells, once (liberty-parser).
+
+    Only the header and the requested cell groups are handed to the parser; the file is
+    read once per call, and callers keep the result for the process.
+    """
+    from liberty.parser import parse_liberty
+
+    if not path.exists():
+        raise InputError(f"missing shipped Liberty {path.name}")
+    text = path.read_text(errors="replace")
+    m = re.search(r"^\s*cell\s*\(", text, re.M)
+    if not m:
+        raise InputError(f"{path.name}: no cell group; not a cell library")
+    parts = [text[: m.start()]]
+    for c in cells:
+        cm = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(full_name(c))}"?\s*\)', text, re.M)
+        if not cm:
+            raise InputError(f"unknown cell {short_name(c)!r}: not in {path.name}")
+        parts.append(text[cm.start(): _group_span(text, cm.start())])
+    parts.append("\n}\n")
+    try:
+        lib = parse_liberty("\n".join(parts))
+    except Exception as exc:  # the parser's own exceptions vary by input
+        raise InputError(f"{path.name} does not parse: {str(exc).splitlines()[0] if str(exc) else type(exc).__name__}") from None
+    header = {a.name: a.value for a in lib.attributes}
+    oc = {}
+    for g in lib.get_groups("operating_conditions"):
+        oc = {"name": str(g.args[0]).strip('"'), **{a.name: a.value for a in g.attributes}}
+    out = ShippedLibrary(path, header, oc)
+    for g in lib.get_groups("cell"):
+        out.cells[short_name(str(g.args[0]).strip('"'))] = g
+    return out

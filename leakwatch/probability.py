@@ -1,0 +1,113 @@
+"""State weights for `cell_leakage_power` (architecture §8.1).
+
+Following *Power Dissipation and Timing in CMOS Circuits*, §2.5 (equilibrium probability of a
+signal) and the 0.5 of its experiments for primary inputs (§3.6.2), with the signals taken as
+independent: each input is 1 with probability 0.5 unless the user gives another. A stored
+variable that the inputs force has probability 1 for its forced value; a free one takes the
+equilibrium probability of its next-state function under the same input probabilities
+(the fixed point p = P(f | IQ=0) + (P(f | IQ=1) - P(f | IQ=0)) p where f reads IQ). A
+statetable node (sdlclkp_1's M0) takes the value its rows force, so its probability is
+that of being forced high given that it is forced: P(!CLK & (GATE|SCE)) / P(!CLK) = 0.75.
+"""
+from __future__ import annotations
+
+import itertools
+import math
+
+from . import boolexpr
+from .cellmodel import CellModel
+from .errors import InputError
+
+SUM_TOLERANCE = 1e-12
+
+
+def parse_probabilities(items: list[str] | None) -> dict[str, float]:
+    """`["RESET_B=0.99", ...]` -> {"RESET_B": 0.99}; bad text is bad input."""
+    out: dict[str, float] = {}
+    for item in items or []:
+        if "=" not in item:
+            raise InputError(f"--probability {item!r}: expected PIN=P")
+        pin, val = item.split("=", 1)
+        try:
+            p = float(val)
+        except ValueError:
+            raise InputError(f"--probability {item!r}: {val!r} is not a number") from None
+        if not (0.0 <= p <= 1.0) or math.isnan(p):
+            raise InputError(f"--probability {item!r}: a probability lies in [0, 1]")
+        out[pin.strip()] = p
+    return out
+
+
+def p_true(expr: boolexpr.Expr, probs: dict[str, float]) -> float:
+    """P(expr = 1) with every named variable independent."""
+    names = sorted(expr.names())
+    for n in names:
+        if n not in probs:
+            raise InputError(f"no probability for {n}")
+    total = 0.0
+    for bits in itertools.product((0, 1), repeat=len(names)):
+        env = dict(zip(names, bits))
+        if expr.eval(env):
+            w = 1.0
+            for n, b in env.items():
+                w *= probs[n] if b else 1.0 - probs[n]
+            total += w
+    return total
+
+
+def _statetable_probability(model: CellModel, st, probs: dict[str, float]) -> float:
+    """P(node forced high | node forced), the inputs independent."""
+    pins = list(st.table_inputs)
+    forced = high = 0.0
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        env = dict(zip(pins, bits))
+        w = 1.0
+        for n, b in env.items():
+            w *= probs[n] if b else 1.0 - probs[n]
+        v = model.forced(st, env)
+        if v is not None:
+            forced += w
+            high += w * v
+    if forced <= 0.0:
+        raise InputError(f"{model.name}: no input level writes {st.var}; no equilibrium probability")
+    return high / forced
+
+
+def stored_probability(model: CellModel, var: str, probs: dict[str, float]) -> float:
+    st = next(s for s in model.storage if s.var == var)
+    if st.kind == "statetable":
+        return _statetable_probability(model, st, probs)
+    f = st.next_state if st.kind == "ff" else st.data_in
+    if var not in f.names() and (st.var_n is None or st.var_n not in f.names()):
+        return p_true(f, probs)
+    a = p_true(f, {**probs, var: 0.0, st.var_n: 1.0})
+    ab = p_true(f, {**probs, var: 1.0, st.var_n: 0.0})
+    b = ab - a
+    if abs(1.0 - b) < 1e-15:
+        raise InputError(f"{model.name}: next state of {var} keeps its value; no equilibrium probability")
+    return a / (1.0 - b)
+
+
+def weights(model: CellModel, states, given: dict[str, float] | None = None) -> dict[str, float]:
+    """Weight of each reachable state; they sum to 1 (checked to 1e-12)."""
+    probs = {pin: 0.5 for pin in model.inputs}
+    for pin, p in (given or {}).items():
+        if pin in probs:
+            probs[pin] = p
+    stored_p = {v: stored_probability(model, v, probs) for v in model.stored_vars}
+    out = {}
+    for s in states:
+        w = 1.0
+        for pin, v in s.inputs:
+            w *= probs[pin] if v else 1.0 - probs[pin]
+        for var, v in s.stored:
+            if var in s.free:
+                w *= stored_p[var] if v else 1.0 - stored_p[var]
+        out[s.id] = w
+    check_sum(model.name, sum(out.values()))
+    return out
+
+
+def check_sum(cell: str, total: float) -> None:
+    if not abs(total - 1.0) <= SUM_TOLERANCE:
+        raise InputError(f"{cell}: state weights sum to {total!r}, not 1")
