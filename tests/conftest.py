@@ -1,13 +1,14 @@
-"""Shared fixtures: the kit, and the shipped tt Liberty read once."""
+"""Shared fixtures: the kit, the shipped tt Liberty read once, and one characterisation run."""
 from __future__ import annotations
 
 from pathlib import Path
 
 import pytest
 
-from leakwatch import cellmodel, kit, states
+from leakwatch import cellmodel, cli, kit, states
 
 FIXTURES = Path(__file__).parent / "fixtures"
+CASES = Path(__file__).parent / "cases"
 CELLS = ("dfbbp_1", "sdfxtp_1", "edfxtp_1", "dlxtn_2", "sdlclkp_1", "dfrtp_4", "inv_1", "nand2_1")
 
 
@@ -35,3 +36,15 @@ def enumerated(models):
 @pytest.fixture(scope="session")
 def lib_listing():
     return (FIXTURES / "lib_listing.txt").read_text().split()
+
+
+@pytest.fixture(scope="session")
+def tt_run(tmp_path_factory):
+    """`leakwatch characterize` of the built cells at tt_025C_1v80: its build folder and both files."""
+    top = tmp_path_factory.mktemp("tt_run")
+    status = cli.main(["characterize", "--build", str(top / "build"), "--out", str(top / "lib"), "--jobs", "2"])
+    assert status == 0
+    name = cli.lib_name("tt_025C_1v80")
+    return {"build": top / "build", "characterised": top / "lib" / "characterised" / name,
+            "released": top / "lib" / "released" / name,
+            "results": top / "build" / "results" / "tt_025C_1v80"}

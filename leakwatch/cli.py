@@ -1,0 +1,233 @@
+"""Command line: `leakwatch characterize` and `leakwatch kit-median`.
+
+Bad input (unknown cell, unknown kit, missing file, garbled `when`, a corner name that does
+not parse, ngspice output that does not parse) is one line on stderr and exit status 2, with
+nothing written half.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import shlex
+import sys
+from pathlib import Path
+
+from . import cellmodel, compare, liberty, probability, results, spice
+from . import kit as kitmod
+from . import states as statesmod
+from .errors import CouldNotRun, InputError, RunFailure
+
+BUILT_CELLS = ("dlxtn_2", "inv_1", "nand2_1")
+REFERENCE = "tt_025C_1v80"              # where the kit median is taken (architecture §9.1)
+CHARACTERISED = "characterised"
+RELEASED = "released"
+
+
+def lib_name(corner: str) -> str:
+    return f"leakwatch_sky130_fd_sc_hd__{corner}.lib"
+
+
+def command_line(name: str, argv) -> str:
+    return "leakwatch " + " ".join(shlex.quote(a) for a in [name] + list(argv))
+
+
+# ---------------------------------------------------------------- characterize
+
+def characterize(args, argv) -> int:
+    kit = kitmod.open_kit(args.kit)
+    corners = [kitmod.parse_corner(c) for c in (args.corner or [REFERENCE])]
+    cells = list(dict.fromkeys(args.cell or BUILT_CELLS))
+    for c in cells:
+        if c not in BUILT_CELLS:
+            raise InputError(f"unknown cell {c!r}: the cells built are {', '.join(BUILT_CELLS)}")
+    probs = probability.parse_probabilities(args.probability)
+    limit = args.limit_pct if args.limit_pct is not None else compare.locked_limit_pct()
+    shipped_corners, _skipped = kitmod.list_corners(kit)
+    shipped_ref = kitmod.read_shipped(kit.lib_path(REFERENCE), cells)
+    models = {c: cellmodel.build(c, shipped_ref.cells[c]) for c in cells}
+    pins = {p for m in models.values() for p in m.inputs}
+    unknown = sorted(set(probs) - pins)
+    if unknown:
+        raise InputError(f"--probability names {', '.join(unknown)}, which no characterised cell has")
+    build = Path(args.build)
+    setups = [spice.setup_cell(kit, models[c], build) for c in cells]
+    areas = {c: kitmod.cell_area(kit, c) for c in cells}
+    ref = kitmod.parse_corner(REFERENCE)
+    need = list(dict.fromkeys([ref] + corners))
+    pool = spice.Pool(build, workers=args.jobs)
+    runs = results.characterize(pool, setups, need)
+    for c in need:
+        for cell in cells:
+            results.write_table(runs[(cell, c.name)], build / "results" / c.name / f"{cell}.csv")
+
+    # A cell of the six that misses its kit median at tt leaves the released file of every
+    # corner, since the same models serve them all.
+    held: dict[str, str] = {}
+    for cell in cells:
+        run = runs[(cell, ref.name)]
+        if not run.ok:
+            if cell in compare.UC1_CELLS:
+                held[cell] = f"no kit median: {len(run.failures)} state(s) failed at {ref.name}"
+            continue
+        cm = compare.kit_median(models[cell], run.reachable, {sid: m.power_w for sid, m in run.measured.items()},
+                                shipped_ref.cells[cell], shipped_ref.header["leakage_power_unit"])
+        print(f"{cell}_median_pct = {cm.median_pct:.3f}")
+        if compare.misses_kit_median(cell, cm.median_pct, limit):
+            held[cell] = f"kit median {cm.median_pct:.1f} % at {ref.name} exceeds {limit:g} %"
+
+    command = command_line("characterize", argv)
+    out = Path(args.out)
+    written = []
+    for c in corners:
+        shipped = kitmod.read_shipped(kit.lib_path(c.name), []) if c.name in shipped_corners else shipped_ref
+        header = liberty.header_from_shipped(shipped, c)
+        good, notes = [], []
+        for cell in cells:
+            run = runs[(cell, c.name)]
+            if not run.ok:
+                first = next(iter(run.failures.values()), "not every state measured")
+                notes.append(f"left out: {kitmod.full_name(cell)}: {len(run.failures)} state(s) failed; first: {first}")
+                continue
+            w = probability.weights(models[cell], run.reachable, probs)
+            states = [liberty.WrittenState(s.when, run.measured[s.id].power_w, dict(run.measured[s.id].currents))
+                      for s in run.reachable]
+            clp = sum(w[s.id] * run.measured[s.id].power_w for s in run.reachable)
+            good.append(liberty.WrittenCell(kitmod.full_name(cell), areas[cell], shipped_ref.cells[cell], states, clp))
+        if probs:
+            notes.append("input probabilities: " + ", ".join(f"{k}={v:g}" for k, v in sorted(probs.items())))
+        released = [wc for wc in good if kitmod.short_name(wc.name) not in held]
+        held_notes = [f"left out: {kitmod.full_name(cell)}: {why}" for cell, why in held.items()]
+        files = [(out / CHARACTERISED / lib_name(c.name), good,
+                  notes + ["Characterised, not released: it also holds the cells that the released file leaves "
+                           "out for their kit median."]),
+                 (out / RELEASED / lib_name(c.name), released, notes + held_notes)]
+        for path, cells_in, file_notes in files:
+            liberty.write_library(path, header, cells_in, command, file_notes)
+            written.append((path, len(cells_in), file_notes))
+    for path, n, file_notes in written:
+        print(f"wrote {path} ({n} cells)")
+        for note in file_notes:
+            if note.startswith("left out"):
+                print(f"  {note}")
+    return 0
+
+
+# ---------------------------------------------------------------- kit-median
+
+def _state_table(folder: Path, cell: str) -> dict[str, dict]:
+    """State id -> the device breakdown (GIDL current, dominant device) of one cell's run."""
+    path = folder / f"{cell}.csv"
+    if not path.exists():
+        raise InputError(f"missing state table {path}: the dominant devices come from it")
+    with open(path, newline="") as f:
+        rows = list(csv.DictReader(f))
+    out = {}
+    for r in rows:
+        if set(results.TABLE_FIELDS) - set(r):
+            raise InputError(f"{path} does not parse: missing columns")
+        if r["failure"]:
+            continue
+        try:
+            out[r["state"]] = {"gidl": float(r["GIDL_A"]),
+                               "dominant": (r["dominant_device"], r["dominant_mechanism"], float(r["dominant_A"]))}
+        except ValueError:
+            raise InputError(f"{path} does not parse: a number of {r['state']}") from None
+    return out
+
+
+def _medians(path: Path, cells: dict, shipped) -> dict[str, tuple]:
+    """cell -> (CellMedian, model, reachable, impossible, power, currents) for every cell that
+    liberty.read_library read from a written file."""
+    out = {}
+    for cell, rc in cells.items():
+        model = cellmodel.build(cell, shipped.cells[cell])
+        reachable, impossible = statesmod.enumerate_states(model)
+        power = statesmod.by_state(model, reachable, rc.power, path.name, rc.name, "leakage_power")
+        currents = statesmod.by_state(model, reachable, rc.currents, path.name, rc.name, "leakage_current")
+        cm = compare.kit_median(model, reachable, power, shipped.cells[cell], shipped.header["leakage_power_unit"])
+        out[cell] = (cm, model, reachable, impossible, power, currents)
+    return out
+
+
+def kit_median(args, argv) -> int:
+    kit = kitmod.open_kit(args.kit)
+    characterised, released = Path(args.characterised), Path(args.released)
+    read = {p: liberty.read_library(p)[1] for p in (characterised, released)}
+    if not read[characterised]:
+        raise InputError(f"{characterised} holds no cell")
+    shipped = kitmod.read_shipped(kit.lib_path(REFERENCE), list(dict.fromkeys([*read[characterised], *read[released]])))
+    command = command_line("kit-median", argv)
+    found = []
+    for cell, (cm, model, reachable, impossible, power, currents) in _medians(characterised, read[characterised], shipped).items():
+        found.append((cm, power, currents, probability.weights(model, reachable), impossible,
+                      _state_table(Path(args.results), cell), compare.device_labels(kitmod.subckt_text(kit, cell)),
+                      {s.id: s.when for s in reachable}))
+    in_released = _medians(released, read[released], shipped)
+    gated = [c for c in in_released if c in compare.UC1_CELLS]
+    over = [f"{c} ({in_released[c][0].median_pct:.1f} %)" for c in gated
+            if compare.misses_kit_median(c, in_released[c][0].median_pct, args.limit_pct)]
+
+    # everything is read: the reports
+    reports = Path(args.reports)
+    lines = ["# Kit median at tt_025C_1v80", "", f"Made by `{command}`.", "",
+             "Every state of the characterised file against the kit's tt leakage_power of the shipped `when` "
+             "that covers it. The limit applies to the six cells of use case 1; the ring cells' medians are "
+             "printed, not gated.", "",
+             "| cell | median % | worst state | pW | least state | pW | released |", "|---|---|---|---|---|---|---|"]
+    for cm, power, currents, weights, impossible, breakdown, devices, when in found:
+        compare.cell_report(cm, reports, command, characterised.name, args.limit_pct, currents, weights,
+                            impossible, breakdown, devices)
+        worst, least = compare.worst_and_least(power)
+        lines.append(f"| {cm.cell} | {cm.median_pct:.1f} | `{when[worst]}` | {power[worst] * 1e12:.4g} | "
+                     f"`{when[least]}` | {power[least] * 1e12:.4g} | {'yes' if cm.cell in in_released else 'no'} |")
+        print(f"{cm.cell}_median_pct = {cm.median_pct:.3f}")
+    lines += ["", f"Recomputed from the released file: {len(gated)} cell(s) of use case 1, {len(over)} over the "
+              f"{args.limit_pct:g} % limit{': ' + ', '.join(over) if over else ''}."]
+    (reports / "kit_median.md").write_text("\n".join(lines) + "\n")
+    print(f"released_over_limit = {len(over)}")
+    return 0
+
+
+# ---------------------------------------------------------------- main
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise InputError(message)
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    ap = _Parser(prog="leakwatch", description=__doc__.splitlines()[0])
+    sub = ap.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
+    ch = sub.add_parser("characterize", help="simulate every reachable state and write both libraries per corner")
+    ch.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    ch.add_argument("--corner", action="append", help=f"e.g. {REFERENCE} (repeatable)")
+    ch.add_argument("--cell", action="append", help="short cell name, e.g. dlxtn_2 (repeatable)")
+    ch.add_argument("--probability", action="append", help="PIN=P, the probability that an input is 1")
+    ch.add_argument("--limit-pct", type=float, default=None,
+                    help="kit median limit (default: kit_median_limit_pct of signoff/leakwatch.limits.toml)")
+    ch.add_argument("--jobs", type=int, default=None, help="workers (default: one a core)")
+    ch.add_argument("--build", default="build")
+    ch.add_argument("--out", default="build/lib")
+    km = sub.add_parser("kit-median", help="kit median of the characterised and the released tt file")
+    km.add_argument("--limit-pct", type=float, required=True)
+    km.add_argument("--characterised", default=f"build/lib/{CHARACTERISED}/{lib_name(REFERENCE)}")
+    km.add_argument("--released", default=f"build/lib/{RELEASED}/{lib_name(REFERENCE)}")
+    km.add_argument("--results", default=f"build/results/{REFERENCE}", help="the state tables, one a cell")
+    km.add_argument("--reports", default="reports")
+    km.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    try:
+        args = ap.parse_args(argv)
+        if args.cmd == "characterize":
+            return characterize(args, argv[1:])
+        return kit_median(args, argv[1:])
+    except (InputError, CouldNotRun) as exc:
+        print(f"leakwatch: {exc}", file=sys.stderr)
+        return 2
+    except RunFailure as exc:
+        print(f"leakwatch: {exc}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,360 @@
+"""Deck rendering and ngspice sessions in a process pool (architecture §7.1, §7.5)."""
+from __future__ import annotations
+
+import concurrent.futures as cf
+import multiprocessing as mp
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit as kitmod
+from . import measure, sequences
+from .cellmodel import CellModel
+from .errors import CouldNotRun, InputError
+from .states import State
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "decks"
+OPTIONS_FILE = DECKS / "options.txt"
+MAX_BLOCKS = 120            # states a session
+PG_SOURCES = ("vpwr", "vpb", "vnb", "vgnd")
+HOLD_SAMPLES = 50           # linearized hold: sample 5 is t_hold/10, sample 50 is t_hold
+
+
+def options_text() -> str:
+    """The one options line that every deck and the signoff configuration use."""
+    lines = [ln.strip() for ln in OPTIONS_FILE.read_text().splitlines()
+             if ln.strip() and not ln.strip().startswith("*")]
+    if len(lines) != 1:
+        raise InputError(f"{OPTIONS_FILE.name} must hold one line of options")
+    return lines[0]
+
+
+def option_value(name: str, options: str | None = None) -> float:
+    m = re.search(rf"\b{name}\s*=\s*([0-9.eE+-]+)", options or options_text())
+    if not m:
+        raise InputError(f"options lack {name}")
+    return float(m.group(1))
+
+
+def render(template: str, values: dict) -> str:
+    def sub(m):
+        key = m.group(1)
+        if key not in values:
+            raise KeyError(f"template key {key} has no value")
+        return str(values[key])
+    return re.sub(r"\{\{(\w+)\}\}", sub, template)
+
+
+def num(x: float) -> str:
+    return f"{x:.6g}"
+
+
+# ---------------------------------------------------------------- cells and blocks
+
+@dataclass
+class CellSetup:
+    """What every deck of one cell shares: its function model, netlist and node list."""
+    model: CellModel
+    netlist: Path
+    subckt: kitmod.Subckt
+    models: Path
+    spinit: Path
+
+    @property
+    def cell(self) -> str:
+        return self.model.name
+
+    @property
+    def outputs(self) -> list[str]:
+        return [p.name.lower() for p in self.model.outputs]
+
+    @property
+    def inner(self) -> list[str]:
+        """Internal nodes of the subcircuit, by their netlist names."""
+        return [n.lower() for n in self.subckt.internal_nodes]
+
+    @property
+    def ports(self) -> list[str]:
+        return [p.lower() for p in self.subckt.ports]
+
+
+def setup_cell(kit: kitmod.Kit, model: CellModel, build: Path) -> CellSetup:
+    netlist = kitmod.extract_netlist(kit, model.name, build.resolve() / "netlists")
+    sub = kitmod.parse_subckt(netlist.read_text())
+    missing = [p for p in model.inputs + [p.name for p in model.outputs] if p.upper() not in
+               {q.upper() for q in sub.ports}]
+    if missing:
+        raise InputError(f"{model.name}: netlist has no port for {', '.join(missing)}")
+    return CellSetup(model, netlist, sub, kit.models, kit.spinit)
+
+
+@dataclass(frozen=True)
+class Block:
+    """One (corner, state) of a loop session."""
+    corner: kitmod.Corner
+    state: State
+    plan: sequences.Plan
+    hold: float
+
+    @property
+    def tag(self) -> str:
+        return f"{self.corner.name}.{self.state.id}"
+
+
+def device_path(name: str, model: str, instance: str) -> str:
+    """ngspice's path of a kit device: each X line of the cell wraps one M of the model."""
+    return f"@m.{instance}.{name.lower()}.m{model.lower()}"
+
+
+def _pwl(points) -> str:
+    return "[ " + " ".join(f"{num(t)} {num(v)}" for t, v in points) + " ]"
+
+
+def _grab(name: str, expr: str) -> list[str]:
+    return [f"let x = {expr}", f"set f_{name} = $&x"]
+
+
+def loop_deck(setup: CellSetup, section: str, blocks: list[Block], options: str) -> str:
+    pins = setup.model.inputs
+    nodes = setup.outputs + [f"xdut.{n}" for n in setup.inner]
+    block_tpl = (DECKS / "state_block.sp").read_text()
+    frags = []
+    for b in blocks:
+        if b.corner.process != section:
+            raise ValueError(f"block {b.tag} is not of section {section}")
+        alters = [f"alter @v{pin.lower()}[pwl] = {_pwl(sequences.pwl_points(b.plan, i, b.corner.vdd))}"
+                  for i, pin in enumerate(pins)]
+        lets, fields = [], []
+        last = HOLD_SAMPLES
+        early = HOLD_SAMPLES // 10
+        lets += _grab("t_early", f"time[{early}]") + _grab("t_end", f"time[{last}]")
+        fields += ["t_early=$f_t_early", "t_end=$f_t_end"]
+        for src in PG_SOURCES:
+            # signed into the cell: ngspice's i(V) flows into the source's + node
+            lets += _grab(f"i_{src}", f"-i({src})[{last}]")
+            lets += _grab(f"di_{src}", f"-i({src})[{last}] + i({src})[{early}]")
+            fields += [f"i_{src}=$f_i_{src}", f"di_{src}=$f_di_{src}"]
+        for pin in pins:
+            lets += _grab(f"iin_{pin.lower()}", f"-i(v{pin.lower()})[{last}]")
+            fields.append(f"iin_{pin.lower()}=$f_iin_{pin.lower()}")
+        for k, n in enumerate(nodes):
+            lets += _grab(f"v{k}", f"v({n})[{last}]")
+            lets += _grab(f"dv{k}", f"v({n})[{last}] - v({n})[{early}]")
+            fields += [f"v{k}=$f_v{k}", f"dv{k}=$f_dv{k}"]
+        frags.append(render(block_tpl, {
+            "tag": b.tag, "when": b.state.when, "cell": setup.cell, "corner": b.corner.name,
+            "state": b.state.id, "temp": num(b.corner.temp), "vdd": num(b.corner.vdd),
+            "alter_inputs": "\n".join(alters), "tstep": num(b.hold / HOLD_SAMPLES),
+            "hold": num(b.hold), "lets": "\n".join(lets), "fields": " ".join(fields)}))
+    sources = [f"V{pin.lower()} {pin.lower()} 0 PWL(0 0 {num(sequences.STEP_S)} 0)" for pin in pins]
+    return render((DECKS / "state_loop.sp").read_text(), {
+        "cell": setup.cell, "section": section, "models": setup.models, "netlist": setup.netlist,
+        "options": options, "vdd": num(blocks[0].corner.vdd), "input_sources": "\n".join(sources),
+        "dut_ports": " ".join(setup.ports), "subckt": setup.subckt.name,
+        "ics": " ".join(f"v({n})=0" for n in nodes), "blocks": "\n".join(frags)})
+
+
+def loop_nodes(setup: CellSetup) -> list[str]:
+    """Node names in the order of a STATE line's v<k> fields."""
+    return setup.outputs + setup.inner
+
+
+@dataclass(frozen=True)
+class Seed:
+    """One instance of the op deck: a state, its final input levels and its node voltages
+    as shares of the supply."""
+    state: State
+    shares: dict            # node name (loop_nodes) -> V / VDD
+
+
+def op_deck(setup: CellSetup, section: str, seeds: list[Seed], corners: list[kitmod.Corner],
+            options: str) -> str:
+    inst, points = [], []
+    names = loop_nodes(setup)
+    for k, seed in enumerate(seeds):
+        tag = f"s{k}"
+        net = {p: f"{p}_{tag}" for p in setup.ports}
+        inputs = dict(seed.state.inputs)
+        inst.append(f"* {seed.state.id}: {seed.state.when}")
+        for src in PG_SOURCES:
+            level = "{vdd}" if src in ("vpwr", "vpb") else "0"
+            inst.append(f"V{src}_{tag} {net[src]} 0 {level}")
+        for pin in setup.model.inputs:
+            inst.append(f"V{pin.lower()}_{tag} {net[pin.lower()]} 0 " + ("{vdd}" if inputs[pin] else "0"))
+        inst.append(f"X{tag} {' '.join(net[p] for p in setup.ports)} {setup.subckt.name}")
+        sets = []
+        for n in names:
+            where = net[n] if n in net else f"x{tag}.{n}"
+            sets.append(f"v({where})={{{seed.shares[n]:.9g}*vdd}}")
+        inst.append(".nodeset " + " ".join(sets))
+        inst.append("")
+    point_tpl = (DECKS / "op_point.sp").read_text()
+    for c in corners:
+        if c.process != section:
+            raise ValueError(f"corner {c.name} is not of section {section}")
+        lets = []
+        for k, seed in enumerate(seeds):
+            tag = f"s{k}"
+            fields = []
+            for src in PG_SOURCES:
+                lets += _grab(f"i_{src}", f"-i(v{src}_{tag})")
+                fields.append(f"i_{src}=$f_i_{src}")
+            for j, out in enumerate(setup.outputs):
+                lets += _grab(f"o{j}", f"v({out}_{tag})")
+                fields.append(f"o{j}=$f_o{j}")
+            for j, (name, _d, _g, _s, _b, model) in enumerate(setup.subckt.devices):
+                for p in measure.DEVICE_PARAMS:
+                    lets += _grab(f"d{j}_{p}", f"{device_path(name, model, 'x' + tag)}[{p}]")
+                    fields.append(f"d{j}_{p}=$f_d{j}_{p}")
+            lets.append(f"echo OP {setup.cell} {c.name} {seed.state.id} " + " ".join(fields))
+        points.append(render(point_tpl, {"corner": c.name, "vdd": num(c.vdd), "temp": num(c.temp),
+                                         "lets": "\n".join(lets)}))
+    return render((DECKS / "op_check.sp").read_text(), {
+        "cell": setup.cell, "section": section, "models": setup.models, "netlist": setup.netlist,
+        "options": options, "vdd": num(corners[0].vdd), "instances": "\n".join(inst),
+        "points": "\n".join(points)})
+
+
+# ---------------------------------------------------------------- output
+
+@dataclass
+class SessionOutput:
+    lines: dict             # block tag -> the fields of its result line
+    errors: dict            # block tag (None before the first block) -> ngspice error lines
+    ended: bool
+
+
+_ERR = re.compile(r"(error|timestep too small|singular matrix|aborted|no convergence|"
+                  r"gmin stepping failed|source stepping failed|not available)", re.I)
+
+
+def parse_output(text: str, cell: str, kind: str) -> SessionOutput:
+    """Split a session's output at its BEGIN markers. `kind` is STATE for the loop deck and OP
+    for the op deck, whose blocks hold one line per instance, keyed `<corner>.<state>`. A
+    result line counts only once the next marker follows it, so a session killed inside a
+    line leaves nothing half read."""
+    out = SessionOutput({}, {}, False)
+    current = None
+    held: list[str] = []
+
+    def commit():
+        for line in held:
+            f = measure.parse_line(line, kind, cell)
+            key = f"{f['corner']}.{f['state']}"
+            if key in out.lines:
+                raise InputError(f"unparsed ngspice output: {kind} line for {key} twice")
+            out.lines[key] = f
+        held.clear()
+
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("BEGIN ") or line == "END":
+            commit()
+            if line == "END":
+                out.ended = True
+                current = None
+            else:
+                current = line.split(None, 1)[1]
+            continue
+        if line.startswith(kind + " "):
+            if current is None:
+                raise InputError(f"unparsed ngspice output: {kind} line outside a block: {line[:80]}")
+            held.append(line)
+            continue
+        if _ERR.search(line):
+            out.errors.setdefault(current, []).append(line)
+    return out
+
+
+# ---------------------------------------------------------------- sessions
+
+_WORKER_DIR: Path | None = None
+
+
+def _init_worker(queue, base: str):
+    global _WORKER_DIR
+    _WORKER_DIR = Path(base) / f"worker-{queue.get()}"
+    _WORKER_DIR.mkdir(parents=True, exist_ok=True)
+
+
+def run_deck(deck_text: str, spinit: Path, run_dir: Path | None = None) -> str:
+    """One ngspice session in the worker's own folder, with the kit's spinit as .spiceinit."""
+    folder = run_dir or _WORKER_DIR
+    if folder is None:
+        raise RuntimeError("run_deck outside a worker needs a run folder")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(spinit, folder / ".spiceinit")
+    (folder / "session.sp").write_text(deck_text)
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise CouldNotRun("ngspice is not on PATH")
+    # One pipe for both streams, line-buffered, so that each error line lands inside the
+    # block it belongs to.
+    stdbuf = shutil.which("stdbuf")
+    if stdbuf is None:
+        raise CouldNotRun("stdbuf (coreutils) is not on PATH")
+    proc = subprocess.run([stdbuf, "-oL", "-eL", exe, "-b", "session.sp"], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, check=False,
+                          env={**os.environ, "OMP_NUM_THREADS": "1"})
+    return proc.stdout
+
+
+def _job(deck_text: str, spinit: str) -> str:
+    return run_deck(deck_text, Path(spinit))
+
+
+@dataclass
+class Session:
+    cell: str
+    section: str
+    kind: str               # STATE or OP
+    deck: str
+    spinit: Path
+    expected: list          # keys (<corner>.<state>) of the result lines it must print
+
+
+class Pool:
+    """Runs sessions, one worker a core, each worker in its own run folder."""
+
+    def __init__(self, build: Path, workers: int | None = None, progress: bool = True):
+        self.runs = build.resolve() / "runs"
+        self.workers = max(1, workers or len(os.sched_getaffinity(0)))
+        self.progress = progress
+        self.sessions = 0
+
+    def run(self, sessions: list[Session]) -> list[SessionOutput]:
+        if not sessions:
+            return []
+        ctx = mp.get_context("fork")
+        queue = ctx.Queue()
+        for i in range(self.workers):
+            queue.put(i)
+        planned = sum(len(s.expected) for s in sessions)
+        done = 0
+        outputs: list[SessionOutput | None] = [None] * len(sessions)
+        with cf.ProcessPoolExecutor(max_workers=min(self.workers, len(sessions)), mp_context=ctx,
+                                    initializer=_init_worker, initargs=(queue, str(self.runs))) as pool:
+            futures = {pool.submit(_job, s.deck, str(s.spinit)): i for i, s in enumerate(sessions)}
+            for fut in cf.as_completed(futures):
+                i = futures[fut]
+                s = sessions[i]
+                out = parse_output(fut.result(), s.cell, s.kind)
+                if not out.ended:
+                    unfinished = [k for k in s.expected if k not in out.lines]
+                    why = f"; ngspice said: {out.errors[None][0]}" if out.errors.get(None) else ""
+                    raise CouldNotRun(f"ngspice session of {s.cell} ({s.section}, {s.kind} deck) ended "
+                                      f"without its END line, {len(unfinished)} of {len(s.expected)} results "
+                                      f"unfinished{why}")
+                outputs[i] = out
+                self.sessions += 1
+                done += len(s.expected)
+                if self.progress:
+                    what = "states simulated" if s.kind == "STATE" else "operating points"
+                    print(f"[leakwatch] {done} of {planned} {what} ({s.cell}, {s.section})",
+                          file=sys.stderr, flush=True)
+        return outputs

@@ -1,0 +1,151 @@
+"""Bad input on the command line: one line on stderr, exit status 2, nothing written half
+(architecture §17). No case here runs ngspice to its end."""
+from __future__ import annotations
+
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from leakwatch import cli, spice
+
+CASES = Path(__file__).parent / "cases"
+
+
+def written(*folders: Path) -> list[Path]:
+    """Every Liberty file or report, whole or temporary, under the folders a run may write."""
+    return [p for f in folders if f.exists() for p in f.rglob("*") if p.suffix in (".lib", ".tmp", ".md", ".png")]
+
+
+def fails_with_one_line(capsys, argv: list[str], *names: str) -> str:
+    status = cli.main(argv)
+    err = capsys.readouterr().err
+    assert status == 2, err
+    lines = [ln for ln in err.strip().splitlines() if not ln.startswith("[leakwatch] ")]
+    assert len(lines) == 1, err
+    assert lines[0].startswith("leakwatch: ")
+    for n in names:
+        assert n in lines[0], (n, lines[0])
+    return lines[0]
+
+
+@pytest.fixture
+def folders(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    return tmp_path / "build", tmp_path / "out"
+
+
+def characterize(folders, *extra: str) -> list[str]:
+    build, out = folders
+    return ["characterize", "--build", str(build), "--out", str(out), "--jobs", "1", *extra]
+
+
+# ---------------------------------------------------------------- characterize
+
+def test_unknown_cell(capsys, folders):
+    fails_with_one_line(capsys, characterize(folders, "--cell", "nocell_1"), "nocell_1")
+    assert written(*folders) == []
+
+
+def test_unknown_kit(capsys, folders):
+    fails_with_one_line(capsys, characterize(folders, "--kit", "nokit", "--cell", "inv_1"), "nokit")
+    assert written(*folders) == []
+
+
+def test_corner_name_that_does_not_parse(capsys, folders):
+    fails_with_one_line(capsys, characterize(folders, "--corner", "tt_25C_1v80", "--cell", "inv_1"), "tt_25C_1v80")
+    assert written(*folders) == []
+
+
+def test_unknown_option(capsys, folders):
+    fails_with_one_line(capsys, characterize(folders, "--cells", "inv_1"), "--cells")
+
+
+def test_missing_netlist(capsys, folders, tmp_path, monkeypatch):
+    real = Path(os.environ["PDK_ROOT"]) / "sky130A"
+    fake = tmp_path / "pdk" / "sky130A"
+    combined = fake / "libs.tech" / "combined"
+    hd = fake / "libs.ref" / "sky130_fd_sc_hd"
+    for d in (combined, hd / "lib", hd / "lef"):
+        d.mkdir(parents=True)
+    for name in ("sky130.lib.spice", "spinit"):
+        (combined / name).symlink_to(real / "libs.tech" / "combined" / name)
+    for lib in (real / "libs.ref" / "sky130_fd_sc_hd" / "lib").iterdir():
+        (hd / "lib" / lib.name).symlink_to(lib)
+    (hd / "lef" / "sky130_fd_sc_hd.lef").symlink_to(real / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))      # everything but spice/
+    fails_with_one_line(capsys, characterize(folders, "--cell", "inv_1"), "sky130_fd_sc_hd.spice")
+    assert written(*folders) == []
+
+
+def test_probability_out_of_range(capsys, folders):
+    fails_with_one_line(capsys, characterize(folders, "--cell", "inv_1", "--probability", "A=1.5"), "A=1.5")
+
+
+def test_probability_of_a_pin_no_cell_has(capsys, folders):
+    fails_with_one_line(capsys, characterize(folders, "--cell", "inv_1", "--probability", "NOPIN=0.5"), "NOPIN")
+
+
+def test_truncated_ngspice_output(capsys, folders, monkeypatch):
+    def run_deck(deck_text, spinit, run_dir=None):
+        # the first block begins, and its STATE line stops inside a value
+        tag = re.search(r"^echo BEGIN (\S+)$", deck_text, re.M).group(1)
+        corner, state = tag.split(".")
+        return f"BEGIN {tag}\nSTATE inv_1 {corner} {state} hold=10 tend=10 i_vpwr=1.2E-\n"
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)       # before the pool forks
+    fails_with_one_line(capsys, characterize(folders, "--cell", "inv_1"), "inv_1", "without its END line")
+    build, out = folders
+    assert written(build, out) == []
+    assert not (build / "results").exists()
+
+
+def test_garbled_ngspice_line(capsys, folders, monkeypatch):
+    def run_deck(deck_text, spinit, run_dir=None):
+        tag = re.search(r"^echo BEGIN (\S+)$", deck_text, re.M).group(1)
+        corner, state = tag.split(".")
+        return f"BEGIN {tag}\nSTATE inv_1 {corner} {state} hold=10 tend=ten\nEND\n"
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    fails_with_one_line(capsys, characterize(folders, "--cell", "inv_1"), "tend=ten")
+    assert written(*folders) == []
+
+
+# ---------------------------------------------------------------- kit-median
+
+def kit_median(tmp_path, characterised: Path, released: Path | None = None, results: Path | None = None):
+    return ["kit-median", "--limit-pct", "25", "--characterised", str(characterised),
+            "--released", str(released or characterised), "--results", str(results or tmp_path / "no_results"),
+            "--reports", str(tmp_path / "reports")]
+
+
+def test_kit_median_garbled_when(capsys, folders, tmp_path):
+    fails_with_one_line(capsys, kit_median(tmp_path, CASES / "inv_1_garbled_when.lib"), "A&&")
+    assert written(tmp_path / "reports") == []
+
+
+def test_kit_median_missing_library(capsys, folders, tmp_path):
+    fails_with_one_line(capsys, kit_median(tmp_path, tmp_path / "nothing_here.lib"), "nothing_here.lib")
+    assert written(tmp_path / "reports") == []
+
+
+def test_kit_median_library_without_leakage_power_unit(capsys, folders, tmp_path):
+    text = (CASES / "inv_1_garbled_when.lib").read_text()
+    unit = '    leakage_power_unit : "1nW";\n'
+    assert unit in text
+    lib = tmp_path / "no_unit.lib"
+    lib.write_text(text.replace(unit, "").replace('"A&&"', '"A"'))
+    fails_with_one_line(capsys, kit_median(tmp_path, lib), "leakage_power_unit")
+    assert written(tmp_path / "reports") == []
+
+
+def test_kit_median_without_the_limit(capsys, folders, tmp_path):
+    argv = kit_median(tmp_path, CASES / "inv_1_garbled_when.lib")
+    del argv[1:3]
+    fails_with_one_line(capsys, argv, "--limit-pct")
+
+
+def test_kit_median_without_the_state_tables(capsys, folders, tmp_path, tt_run):
+    fails_with_one_line(capsys, kit_median(tmp_path, tt_run["characterised"], tt_run["released"]), "state table")
+    assert written(tmp_path / "reports") == []
