@@ -42,7 +42,8 @@ def characterize(args, argv) -> int:
             raise InputError(f"unknown cell {c!r}: the cells built are {', '.join(BUILT_CELLS)}")
     probs = probability.parse_probabilities(args.probability)
     limit = args.limit_pct if args.limit_pct is not None else compare.locked_limit_pct()
-    shipped_corners, _skipped = kitmod.list_corners(kit)
+    shipped_corners, skipped = kitmod.list_corners(kit)
+    print(f"kit: {len(shipped_corners)} shipped corners; skipped, not a corner name: {', '.join(skipped) or 'none'}")
     shipped_ref = kitmod.read_shipped(kit.lib_path(REFERENCE), cells)
     models = {c: cellmodel.build(c, shipped_ref.cells[c]) for c in cells}
     pins = {p for m in models.values() for p in m.inputs}

@@ -156,10 +156,13 @@ def characterize(pool: spice.Pool, setups: list[spice.CellSetup], corners: list[
 
 
 # ---------------------------------------------------------------- the state table
+# One row a state: the pg currents at t_hold, the floor, the largest difference of a pg current
+# between the transient and the seeded operating point, the KCL residual, the gmin bound and
+# the dominant device.
 
 TABLE_FIELDS = ["cell", "corner", "state", "when", "hold_s", "I_VPWR_A", "I_VPB_A", "I_VNB_A", "I_VGND_A",
-                "power_W", "floor_A", "kcl_residual_A", "gmin_bound_A", "GIDL_A", "dominant_device",
-                "dominant_mechanism", "dominant_A", "failure"]
+                "power_W", "floor_A", "op_difference_A", "kcl_residual_A", "gmin_bound_A", "GIDL_A",
+                "dominant_device", "dominant_mechanism", "dominant_A", "failure"]
 
 
 def write_table(run: CellRun, path: Path):
@@ -177,8 +180,9 @@ def write_table(run: CellRun, path: Path):
                 continue
             c = m.currents
             dev, mech, amps = m.extra["dominant"]
+            op_difference = max(abs(m.op_currents[p] - c[p]) for p in measure.PG_PINS)
             w.writerow([run.cell, run.corner, s.id, s.when, f"{m.hold:g}", f"{c['VPWR']:.6g}", f"{c['VPB']:.6g}",
                         f"{c['VNB']:.6g}", f"{c['VGND']:.6g}", f"{m.power_w:.6g}", f"{m.floor:.3g}",
-                        f"{m.kcl_residual:.3g}", f"{m.gmin_bound:.3g}", f"{m.extra['gidl']:.6g}", dev, mech,
+                        f"{op_difference:.3g}", f"{m.kcl_residual:.3g}", f"{m.gmin_bound:.3g}", f"{m.extra['gidl']:.6g}", dev, mech,
                         f"{amps:.6g}", ""])
     tmp.replace(path)

@@ -1,0 +1,27 @@
+# Thin wrapper: the work is leakwatch's, the judgement signoff's.
+PYTHON ?= python3
+VENV   := .venv
+BIN    := $(VENV)/bin
+
+.PHONY: venv characterize test
+
+venv: $(VENV)/installed
+
+$(BIN)/python:
+	$(PYTHON) -m venv $(VENV)
+
+# Installs again whenever the package's metadata changes.
+$(VENV)/installed: pyproject.toml | $(BIN)/python
+	$(BIN)/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+# Both tt libraries of the cells built so far: build/lib/characterised/ and build/lib/released/
+characterize: venv
+	$(BIN)/leakwatch characterize
+
+# The tests, the libraries, and signoff on each of the two variants
+test: venv
+	$(BIN)/python -m pytest -q tests
+	$(MAKE) --no-print-directory characterize
+	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/leakwatch.toml
+	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/leakwatch.toml -D set=characterised

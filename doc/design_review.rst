@@ -1,0 +1,378 @@
+Review table of the design review
+=================================
+
+The table below is the project's own record of the findings R1 to R32 of *Design review
+of architecture revision 1* and its later sections *Second reading, and architecture
+revision 3*, *Review of revision 3* and *Review of the surrogate change (R26)*. Each row
+gives the failing case with the review's figures, its severity, the fix in the
+architecture, revision 3, and the test or run that shows it, or the row on
+``signoff/pending`` that will bring it. The project stands at step 1 of the build order
+(the architecture, revision 3, §1), with dlxtn_2, inv_1 and nand2_1 simulated at
+tt_025C_1v80.
+
+.. list-table:: Findings R1 to R32
+   :header-rows: 1
+   :widths: 5 26 10 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - OpenSTA treats sdlclkp_1's GCLK as independent of CLK and may start edfxtp_1's IQ
+       duty at 0, which puts the bank outside its 1 % gate by design.
+     - blocks a release
+     - The gated bank is the dfflibmap cells plus sdfxtp_1. The Tcl states each duty that
+       both sides use and sets any register output that OpenSTA propagates differently with
+       ``set_power_activity -pins``. sdlclkp_1 is reported beside the bank with both
+       figures and joins the gate only if the ``M0`` form of its ``when`` makes them agree
+       (the architecture, revision 3, §5 and §13).
+     - not yet: comes with the bank (``unbuilt:bank``), together with the measured line
+       for edfxtp_1's Q duty and the ICG line.
+   * - R2
+     - A 2 ns write step is shorter than the kit's slowest setup and pulse widths at
+       ss_n40C_1v28, and writes fail or go metastable at training points.
+     - wrong figure shipped
+     - Write step 50 ns and ramp 100 ps, ten times the slowest constraint (the
+       architecture, revision 3, §6).
+     - The step and ramp are built and tested by
+       ``tests/test_sequences.py::test_steps_and_ramp_are_the_architecture_figures``.
+
+       not yet: the run of every state of sdfxtp_1 and dfrtp_4 at ss_n40C_1v28 comes with
+       the corner (``unbuilt:corner:ss_n40C_1v28``).
+   * - R3
+     - sdfxtp_1 and edfxtp_1 power up with Q chosen by the initial operating point, and a
+       planner that starts from Q=0 plans no capturing edge for 12 states.
+     - blocks a release
+     - The planner treats stored variables as unknown at power-up and searches over sets
+       of assignments. Each plan writes each free stored variable (the architecture,
+       revision 3, §6).
+     - ``tests/test_sequences.py::test_plan_reaches_target_from_every_powerup`` runs each
+       plan of all eight cells' function models from each power-up value.
+
+       not yet: the run with the power-up value forced the other way by ``.ic`` comes with
+       dfrtp_4 and the flop planner
+       (``leakwatch:liberty:sky130_fd_sc_hd__dfrtp_4/tt_025C_1v80/present``).
+   * - R4
+     - A kit-median gate over written cells alone cannot fail once a missing cell is left
+       out, and a ring check run only where a library exists skips a corner that lost
+       inv_1.
+     - wrong figure shipped
+     - The signoff configuration's ``[library] cells`` names all eight cells at every
+       corner. A dropped cell then fails the liberty check unless its ``present`` row
+       stands on the pending list with its reason. Gate benches fail where a needed cell
+       is absent (the architecture, revision 3, §8.4 and §9).
+     - Built for the cells. The configuration lists all eight, and each absent cell stands
+       on ``signoff/pending`` as a ``present`` row, judged by the liberty check in both
+       signoff runs of ``make test``.
+
+       not yet: the ring part comes with the ring (``unbuilt:ring``), and the fault
+       "nW labelled pW" comes with verify (``unbuilt:fault:nw_labelled_pw``).
+   * - R5
+     - The two ``_ccsnoise`` files among the 18 names of the kit's lib folder break a
+       strict name parse or make duplicate corners under a loose one.
+     - blocks a release
+     - Corners come only from names matching the strict pattern, each cross-checked
+       against its header's voltage and temperature, and the variants are listed as
+       skipped (the architecture, revision 3, §2).
+     - ``tests/test_kit.py::test_classify_lib_names`` (18 names, 16 corners, 2 skipped),
+       ``tests/test_kit.py::test_list_corners_cross_check_voltage`` and
+       ``tests/test_kit.py::test_list_corners_cross_check_temperature``.
+   * - R6
+     - gmin 1e-15 S inflates the smallest cold states by about 10 %, and no check that
+       compares runs with equal options can see it.
+     - wrong figure shipped
+     - A gmin and abstol study at each section's lowest-leakage point and at 100 C, 1.95 V,
+       on all eight cells, whose result is part of the options' fingerprint. Each state
+       records gmin × Σ\|V\| over its junctions and fails above 0.1 % of its current (the
+       architecture, revision 3, §7.4).
+     - The bound per state is built and tested by
+       ``tests/test_measure.py::test_gmin_bound_just_past``.
+
+       not yet: the study's table comes with the gmin study (``unbuilt:gmin_study``).
+   * - R7
+     - Fault 4 doubles one of the four fingers of dfrtp_4's Q pull-down, which moves the
+       state by 1 to 2 %, inside the 5 % band of the watch.
+     - blocks a release
+     - The patch doubles every finger of the logical device. The watch bands each pg pin's
+       current as well as the total, and the fault's state and corner are where the
+       measured move is at least twice the band (the architecture, revision 3, §11 and
+       §14).
+     - not yet: comes with the watch (``unbuilt:watch``) and fault 4
+       (``unbuilt:fault:dfrtp_4_length_doubled``).
+   * - R8
+     - One ngspice error fails and caches a whole (cell, section) session, a killed worker
+       is cached the same way, and a changed threshold keeps old verdicts.
+     - blocks a release
+     - A cache per (cell, section, corner, state) block that keeps finished states and
+       names the failing one. A session that dies without an ngspice error line restarts
+       after its last finished state at most twice, and the key includes a digest of the
+       measurement code and thresholds (the architecture, revision 3, §7.5).
+     - not yet: comes with the cache (``unbuilt:cache``). Until then a session that ends
+       without its END line fails the run, as
+       ``tests/test_cli.py::test_truncated_ngspice_output`` shows.
+   * - R9
+     - The watch sample costs about 15 min on 2 cores and runs four times per CI run.
+     - wasted budget
+     - CI runs every state at one corner per section, the gmin test and fault 4 run on
+       dfrtp_4 at one corner, and the full sample is run by hand (the architecture,
+       revision 3, §11 and §16).
+     - not yet: comes with the watch (``unbuilt:watch``) and fault 4
+       (``unbuilt:fault:dfrtp_4_length_doubled``). ``.ci/run`` already prints each step's
+       wall time.
+   * - R10
+     - The budgets rested on dlxtn_2's 0.4 s a state, while flops take about 1 to 1.2 s
+       at 25 C and 3 to 4 s at -40 C.
+     - wasted budget
+     - ``leakwatch bench`` measures each cell at tt_025C_1v80 and ss_n40C_1v28, budgets
+       rest on the largest cells, and sessions hold at most 120 states (the architecture,
+       revision 3, §7.1 and §16).
+     - not yet: comes with ``leakwatch bench`` (``unbuilt:bench``).
+   * - R11
+     - Check 9.2 pays a model load at each of 520 points, about 28 min on 2 cores.
+     - wasted budget
+     - Check 9.2 runs on a fixed list of 16 points, one state per cell at two corners, and
+       gate 9.6 uses loop runs (the architecture, revision 3, §7.1 and §9).
+     - not yet: comes with check 9.2 (``unbuilt:loop_vs_single``).
+   * - R12
+     - A cache key per session reruns all 40 sessions for one added temperature, and grid
+       and library runs of one state share nothing.
+     - wasted budget
+     - Keys per block as in R8, with each session assembled from the blocks not yet cached
+       (the architecture, revision 3, §7.5).
+     - not yet: comes with the cache (``unbuilt:cache``).
+   * - R13
+     - dlxtn_2 misses its kit median and leaves the tt file that the bank maps from, and
+       the bank's gate then fails although the characterisation is correct.
+     - blocks a release
+     - Two files per corner. The bank reads the characterised file, which holds each cell
+       that passed the SPICE-side checks, and its 1 % gate covers the whole bank (the
+       architecture, revision 3, §8.4 and §13).
+     - The two files are built, and
+       ``tests/test_written.py::test_released_holds_the_ring_cells_only`` finds dlxtn_2 in
+       the characterised tt file and not in the released one.
+
+       not yet: the bank test comes with the bank (``unbuilt:bank``).
+   * - R14
+     - An inner node with a 10 s time constant barely moves within a short hold, and the
+       slope test alone passes the unsettled state.
+     - wrong figure shipped
+     - After the transient a seeded op deck, one per (cell, section) since R24, must hold
+       the stored state and every pg current within 0.1 %, or the hold grows. The seed is
+       explicit, because ``op`` in the loop's session does not start from the transient
+       (the architecture, revision 3, §7.2).
+     - ``tests/test_measure.py::test_r14_transient_stopped_short_fails_the_op_comparison``
+       (every dlxtn_2 state of a recorded 10 µs run). The state table of each run
+       (``build/results/<corner>/<cell>.csv``) prints the op deck's largest difference
+       from the transient per state in its ``op_difference_A`` column.
+   * - R15
+     - At ss_n40C_1v28 the 1 pW part of max(5 %, 1 pW) passes a 0.2 pW state written as 0
+       or as 1 pW.
+     - wrong figure shipped
+     - Checks 9.2, 9.3 and 9.6 also hold values below 20 pW within 10 %, and their points
+       include temperatures below 0 C (the architecture, revision 3, §9 and §10).
+     - not yet: the fixture comes with verify (``unbuilt:verify``), and the cold points
+       with check 9.2 (``unbuilt:loop_vs_single``) and gate 9.6 (``unbuilt:heldout``).
+   * - R16
+     - A cell that misses its median at tt would still ship at every other corner, where
+       no median exists.
+     - wrong figure shipped
+     - A miss at tt removes the cell from the released file of every corner, with a
+       pending row per listed corner giving the tt median (the architecture, revision 3,
+       §8.4).
+     - ``tests/test_written.py::test_cell_missing_at_tt_leaves_every_released_file`` and
+       ``tests/test_written.py::test_cell_within_the_limit_is_released_everywhere``.
+   * - R17
+     - A writer that swaps VPWR and VPB in ``leakage_current`` leaves ``leakage_power``
+       unchanged and no check reads ``pg_current``, and a surrogate corner has no source
+       for VNB and VGND.
+     - wrong figure shipped
+     - verify and gate 9.6 compare each ``pg_current`` with sign and unit. The surrogate
+       fits all four pg pins and closes Kirchhoff's law on the prediction, as R27 changed
+       it (the architecture, revision 3, §9 and §10).
+     - ``tests/test_written.py::test_pg_currents_keep_sign_and_unit`` compares each
+       written ``pg_current`` of dlxtn_2 ``D&GATE_N&Q`` with the run's state table.
+
+       not yet: the swapped-pin fixture comes with verify (``unbuilt:verify``), and the
+       surrogate's KCL with the surrogate (``unbuilt:surrogate``).
+   * - R18
+     - With every cell of the six over its median, a gate on the worst written cell has
+       no value, and signoff fails a figure with no value.
+     - blocks a release
+     - The gated figure counts released cells over the limit (at most 0), recomputed from
+       the released file, with the limit taken from the locked ``[vars]`` (the
+       architecture, revision 3, §9).
+     - ``tests/test_written.py::test_kit_median_counts_no_cell_on_a_ring_only_file`` and
+       ``tests/test_written.py::test_kit_median_counts_a_released_cell_a_thousand_times_too_high``.
+       The report *Kit median at tt_025C_1v80* (``leakwatch kit-median --limit-pct 25``)
+       counts 0 cells of use case 1 in the released file and 0 over the limit.
+   * - R19
+     - A released file with no cell fails signoff's logic, arcs and liberty checks.
+     - blocks a release
+     - The ring cells are characterised first and are always released when their
+       SPICE-side checks pass (the architecture, revision 3, §1 and §8.4).
+     - ``tests/test_written.py::test_released_holds_the_ring_cells_only`` (the released tt
+       file holds inv_1 and nand2_1). The first signoff run of ``make test``, the released
+       variant, judges that file.
+   * - R20
+     - A pin capacitance copied from the kit fails signoff's factor-1.35 comparison for
+       dlxtn_2 and dfrtp_4 and ships a number from the kit.
+     - blocks a release
+     - Pins carry no capacitance in this leakage library (the architecture, revision 3,
+       §8.4).
+     - ``tests/test_written.py::test_header_and_groups`` (no capacitance or timing in the
+       written file), and both signoff runs of ``make test``.
+   * - R21
+     - An input held low carries displacement current of an unsettled state, and writing
+       it as ``gate_leakage`` would ship round-off and leave KCL unable to fail.
+     - wrong figure shipped
+     - KCL over the four pg currents. An input current above the floor marks the state as
+       not settled, and no ``gate_leakage`` is written while the models carry no gate
+       current (the architecture, revision 3, §7.4 and §8.2).
+     - ``tests/test_measure.py::test_r21_input_current_above_the_floor_is_not_settled``
+       (a recorded dfrtp_4 run with RESET_B low, held 10 µs),
+       ``tests/test_measure.py::test_input_current_just_past_the_floor``,
+       ``tests/test_measure.py::test_kcl_just_past_the_floor`` and
+       ``tests/test_written.py::test_header_and_groups`` (no ``gate_leakage``).
+
+       not yet: KCL on a settled dfrtp_4 state comes with dfrtp_4
+       (``leakwatch:liberty:sky130_fd_sc_hd__dfrtp_4/tt_025C_1v80/present``).
+   * - R22
+     - With signoff judging only the released file, the characterised cells are not read
+       by OpenSTA and Yosys nor re-simulated by signoff.
+     - blocks a release
+     - Two signoff variants, ``leakwatch-released`` and ``leakwatch-characterised``, both
+       run in CI, and released-only pending rows are keyed to their variant (the
+       architecture, revision 3, §15).
+     - Both signoff runs of ``make test``. The dlxtn_2 row on ``signoff/pending`` is keyed
+       ``leakwatch-released:``.
+   * - R23
+     - A pin that carries almost nothing reads round-off of either sign, which fails the
+       per-pin comparisons at 0.1 % and keeps both ring cells from settling.
+     - blocks a release
+     - One floor for every per-pin comparison, since R28 the larger of 1e-3 of the state's
+       largest pg current and 2e-16 A (the architecture, revision 3, §7.2).
+     - ``tests/test_measure.py::test_idle_pin_reading_round_off_of_opposite_signs_passes``
+       and ``tests/test_measure.py::test_idle_pin_just_past_the_floor_fails``.
+   * - R24
+     - An op check per (cell, corner) costs 1,200 model loads over the grid, and a 10 ms
+       first hold is too short at -40 C.
+     - wasted budget
+     - The hold starts at 10 s and can grow once to 100 s, the most that the 100 ps ramps
+       allow. One op deck per (cell, section) loops over the section's corners, 40 loads
+       for the grid (the architecture, revision 3, §7.2 and §16).
+     - The holds (``measure.HOLDS``, asserted in
+       ``tests/test_measure.py::test_thresholds_are_finite_and_positive``) and one op deck
+       per cell and section (``results.run_round``) are built. In the run of
+       ``leakwatch characterize`` at tt_025C_1v80, dlxtn_2 ``!D&GATE_N&!Q`` and
+       ``D&GATE_N&Q`` failed the slope test after 10 s (an inner node moved 1.2 to 1.3 µV)
+       and settled at 100 s.
+
+       not yet: the bench report comes with ``leakwatch bench`` (``unbuilt:bench``), and
+       the run at ss_n40C_1v28 with the corner (``unbuilt:corner:ss_n40C_1v28``).
+   * - R25
+     - With ngspice's default trapezoidal rule the long hold rings five orders above the
+       state's current while KCL still closes, and ngspice runs at 27 C unless a deck says
+       otherwise.
+     - wrong figure shipped
+     - ``method=gear`` in the one options file, a test that a run without it fails the op
+       comparison, and every deck sets its corner's temperature (the architecture,
+       revision 3, §7.4).
+     - ``tests/test_measure.py::test_r25_trapezoidal_run_fails_the_op_comparison`` (a
+       recorded inv_1 run under ``tests/cases/``) and
+       ``tests/test_written.py::test_options_equal_the_signoff_configuration``. The loop
+       and op decks set ``temp`` at each corner.
+   * - R26
+     - One small basis per pin cannot follow a flat tunnelling part plus a channel part
+       that rises by decades, and the planned surrogate misses the bound in 31 of 40
+       groups.
+     - blocks a release
+     - Training temperatures no more than 20 K apart, swept by the op deck, and a local
+       least-squares spline of ln \|I\| per pin in (1/T, V) (the architecture, revision 3,
+       §10 and §16).
+     - not yet: comes with the training grid (``unbuilt:training_grid``), the surrogate
+       (``unbuilt:surrogate``) and gate 9.6 (``unbuilt:heldout``).
+   * - R27
+     - VGND taken as the remainder of three fitted pins inherits their errors and misses
+       10 % at 469 of 7,196 points.
+     - blocks a release
+     - Fit all four pins, then close Kirchhoff's law by spreading the residual in
+       proportion to each pin's squared current (the architecture, revision 3, §10).
+     - not yet: comes with the surrogate (``unbuilt:surrogate``) and gate 9.6
+       (``unbuilt:heldout``).
+   * - R28
+     - A floor of 1e-3 plus 1e-18 A lies below the op's round-off at -40 C, and a pin
+       without a path then has no agreed sign.
+     - blocks a release
+     - The floor is the larger of 1e-3 of the largest pg current and 2e-16 A, with a test
+       that a pin without a path stays below it at the coldest corner (the architecture,
+       revision 3, §7.2).
+     - ``tests/test_second_route.py::test_pin_without_a_path_stays_below_the_floor``
+       (nand2_1 ``!A&!B`` VPB at tt_n40C_1v28 and tt_n40C_1v80) and
+       ``tests/test_measure.py::test_floor_absolute_part``.
+   * - R29
+     - A pin that reads exactly 0 on part of the grid puts ln 0 into the spline, and
+       clamping makes the cubic ring.
+     - blocks a release
+     - Each pin is fitted only over points above the floor and written as within the floor
+       where its neighbours are (the architecture, revision 3, §10).
+     - not yet: comes with the surrogate (``unbuilt:surrogate``).
+   * - R30
+     - Bilinear interpolation on a 20 K grid still misses 10 % on VPWR, and the plan named
+       no degree.
+     - blocks a release
+     - A cubic spline, and a leave-one-temperature-out score before the gate that halves
+       the spacing where it exceeds half the bound (the architecture, revision 3, §10).
+     - not yet: the score's report comes with the surrogate (``unbuilt:surrogate``) and
+       gate 9.6 (``unbuilt:heldout``).
+   * - R31
+     - The grid budget counted one transient write per state and section instead of three
+       and left out the -40 C writes and the model loads.
+     - wasted budget
+     - The budget is corrected to about 77 min of one core (the architecture, revision 3,
+       §16).
+     - not yet: the figures for -40 C writes come with ``leakwatch bench``
+       (``unbuilt:bench``) and the training grid (``unbuilt:training_grid``).
+   * - R32
+     - gmin 1e-15 S adds 1.5 % to inv_1 ``!A`` at 25 C and 17 % at -40 C, beyond the
+       design's own 0.1 % bound.
+     - wrong figure shipped
+     - The options file starts at gmin = 1e-18 S, within 0.03 % of gmin = 0 at 25 C and
+       -40 C (the architecture, revision 3, §7.4).
+     - ``tests/test_written.py::test_options_equal_the_signoff_configuration`` (gmin=1e-18
+       in the options file and in signoff's ``[spice] options``) and
+       ``tests/test_measure.py::test_gmin_bound_just_past`` (the bound per state).
+
+Cases from the second reading of the plan
+-----------------------------------------
+
+The section *Second reading, and architecture revision 3* of the design review found five
+cases in revision 2, R13 to R17. Two are fixed and three wait for parts of later build
+steps.
+
+- **R13, the bank and the kit median.** A cell that misses its kit median leaves the
+  released tt file, and a bank mapped from that file could then not meet its 1 % gate.
+  dlxtn_2 misses (34.3 % against 25 % in the report *Kit median at tt_025C_1v80*, made by
+  ``leakwatch kit-median --limit-pct 25``). Not built yet. The two files per corner exist
+  (``tests/test_written.py::test_released_holds_the_ring_cells_only``). The bank's rule
+  stands in its pending row ``unbuilt:bank``. The bank maps from the characterised tt
+  file, which holds each cell that passed the SPICE-side checks, and its 1 % gate covers
+  the whole bank.
+- **R14, a slow inner node.** A node with a time constant far beyond the hold barely
+  moves within it, and the slope test alone would call the state settled. Fixed by the
+  seeded op deck
+  (``tests/test_measure.py::test_r14_transient_stopped_short_fails_the_op_comparison``).
+- **R15, tenths of a pW at cold corners.** The 1 pW part of the bound passes any value of
+  a state that draws tenths of a pW. Not built yet. The rule is that checks 9.2, 9.3 and
+  9.6 also hold values below 20 pW within 10 %, with points below 0 C, and it stands in
+  the rows ``unbuilt:verify``, ``unbuilt:loop_vs_single`` and ``unbuilt:heldout``.
+- **R16, a miss at tt shipped at other corners.** A cell left out at tt would still be
+  written at corners with no kit median. Fixed, as the release rule of the writer
+  (``tests/test_written.py::test_cell_missing_at_tt_leaves_every_released_file`` and
+  ``tests/test_written.py::test_cell_within_the_limit_is_released_everywhere``).
+- **R17, swapped pg pins.** A swap of VPWR and VPB in ``leakage_current`` leaves
+  ``leakage_power`` as it was, and the surrogate had no source for VNB and VGND. Not built
+  yet. The rule is that verify and gate 9.6 compare each ``pg_current`` with sign and unit,
+  and that the surrogate fits all four pg pins and closes Kirchhoff's law. It stands in the
+  rows ``unbuilt:verify``, ``unbuilt:surrogate`` and ``unbuilt:heldout``.

@@ -1,0 +1,144 @@
+# everystate_leakwatch
+
+`leakwatch` characterises the leakage of sky130 hd standard cells state by state in ngspice
+and writes it as Liberty that OpenSTA and Yosys read. For every reachable state of a cell
+(each combination of input levels and stored values that a write sequence can reach from
+power-up) it drives the cell into that state, holds it until it has settled, and reads the
+current of each of the four pg pins (VPWR, VPB, VNB, VGND). Each state gets a `leakage_power`
+group and a `leakage_current` group, and the cell a probability-weighted
+`cell_leakage_power`. Everything comes from the process kit through `$PDK_ROOT`: cell
+netlists, device models, footprints and the shipped Liberty's header and functions. No
+number from a shipped table is written.
+
+The client is a shuttle team that measures ring oscillators and the supply current of
+stalled rings. Before each correlation it asks whether a model, option or corner change
+moved the simulated side, by how much, and in which cell and state. The design is set out
+in *everystate_leakwatch — architecture*, revision 3. What is not built yet stands on
+`signoff/pending`.
+
+## Set-up on a fresh machine
+
+The machine must provide Python 3.11 or newer as `python3`, ngspice, OpenSTA (`sta`),
+Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Two
+commands do the rest:
+
+    make characterize
+    make test
+
+- `make characterize` creates `.venv`, installs the package into it (again whenever
+  `pyproject.toml` changes) and runs `leakwatch characterize`, which writes both tt
+  libraries of the cells built so far (see below).
+- `make test` sets up the same venv, runs the tests (`pytest -q tests`), writes the tt
+  libraries, and runs `signoff run signoff/leakwatch.toml` for each of the two variants,
+  `released` (the default) and `characterised` (`-D set=characterised`).
+
+`.ci/run` checks that ngspice, sta, yosys, signoff and the kit are there (a missing one
+fails by name), installs any Debian package that the steps need and the machine lacks,
+fails if an accuracy gate (a `:spec:` row) stands on `signoff/pending`, runs
+`signoff lock` and `make test`, and prints each step's wall time and the pending list.
+
+`signoff` judges the written libraries: OpenSTA and Yosys read them, it simulates the logic
+of each cell and three leakage states per cell again, and it runs the project's kit-median
+bench against the locked specification. Only a last line `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands on `signoff/pending` with its
+reason; it is not a sign-off.
+
+## Method
+
+The cells are the six sequential cells of use case 1 (dfbbp_1, sdfxtp_1, edfxtp_1, dlxtn_2,
+sdlclkp_1, dfrtp_4) and the two ring cells of use case 3 (inv_1, nand2_1). Built so far:
+dlxtn_2, inv_1 and nand2_1 at tt_025C_1v80.
+
+- **States.** The function model is read from the shipped Liberty (`function`, `ff`,
+  `latch`, `statetable`). A combination whose stored value the inputs force to the other
+  value is impossible and is listed with its rule. Each reachable state's `when` names every
+  input, and names the stored value through the output that shows it only where the inputs
+  leave it free (dlxtn_2: `!D&!GATE_N`, `D&GATE_N&!Q`).
+- **Write plans.** A breadth-first search over sets of stored assignments finds the
+  shortest input sequence that ends in the state from every power-up value, one input
+  change per 50 ns step with 100 ps ramps.
+- **Loop deck** (`decks/state_loop.sp`, one block per state from `decks/state_block.sp`).
+  One ngspice session per cell and process section, at most 120 states, so the models load
+  once. Each block sets the corner's temperature and supply, writes the state from every
+  node at 0 V and holds it for 10 s, and echoes one `STATE` line.
+- **Settling.** Between t_hold/10 and t_hold no node may move by 1 µV and no pg current
+  by more than 0.1 %. A seeded operating point (`decks/op_check.sp`, one instance per state
+  with its own sources and a `.nodeset` on every node at the transient's final voltage) must
+  hold the same outputs and give every pg current within 0.1 % of the transient's. No input
+  may draw more than the floor. A state that fails is run again once with a 100 s hold.
+- **Checks.** The outputs lie within 10 % of VDD of their rails, Kirchhoff's law closes over
+  the four pg currents, and gmin × Σ|V| over the device junctions stays below 0.1 % of the
+  state's current. Every per-pin comparison passes within the floor, the larger of 1e-3 of
+  the state's largest pg current and 2e-16 A. A failure names cell, state and figure, and
+  a cell with a failed state is not written.
+- **Options** (`decks/options.txt`, equal to `[spice] options` in `signoff/leakwatch.toml`):
+  `gmin=1e-18 abstol=1e-16 reltol=1e-4 method=gear`. Every deck sets its corner's
+  temperature itself.
+
+The `leakage_power` of a state is the power drawn from the positive supply through VPWR and
+the n-well pin VPB together, VDD × (I_VPWR + I_VPB), with `related_pg_pin : "VPWR"`.
+OpenSTA sums `leakage_power` per primary power pin and ignores groups related to VPB, while
+in the hd rows the tap cells tie VPB to VPWR and VPB carries most of the leakage. The split
+by pin is in each state's `leakage_current` group, one `pg_current` per pg pin, signed into
+the cell. `cell_leakage_power` weights each state by the probability of its inputs (0.5
+each unless `--probability PIN=P` says otherwise) and of a free stored value (the
+equilibrium probability of its next-state function).
+
+## The two libraries
+
+Each corner gets two files from the same results:
+
+| file | holds |
+|---|---|
+| `build/lib/characterised/leakwatch_sky130_fd_sc_hd__<corner>.lib` | every cell whose states all passed the checks at that corner |
+| `build/lib/released/leakwatch_sky130_fd_sc_hd__<corner>.lib` | the same, less each cell of use case 1 whose kit median at tt_025C_1v80 exceeds the limit |
+
+The kit median exists only at tt_025C_1v80, but the same device models serve every corner,
+so a miss there removes the cell from the released file of every corner. The limit is
+`kit_median_limit_pct` of the locked specification (25 %). The ring cells are released
+whenever their checks pass. `libs/leakwatch_sky130_fd_sc_hd__tt_025C_1v80.lib` is the
+released tt file as `make characterize` writes it.
+
+## Results at tt_025C_1v80
+
+From `leakwatch characterize` and `leakwatch kit-median --limit-pct 25`, whose reports
+(a table and a histogram per cell) are under `reports/`:
+
+| cell | states | kit median | worst state (pW) | least state (pW) | released |
+|---|---|---|---|---|---|
+| dlxtn_2 | 6 of 8 | 34.3 % | `D&GATE_N&!Q` 15.21 | `!D&GATE_N&Q` 6.098 | no, over the 25 % limit |
+| inv_1 | 2 of 2 | 43.6 % (printed, not gated) | `A` 2.725 | `!A` 0.2217 | yes |
+| nand2_1 | 4 of 4 | 26.1 % (printed, not gated) | `A&B` 5.449 | `!A&!B` 0.05869 | yes |
+
+The installed models do not reproduce the kit's tt tables state by state (the known risk of
+the architecture, §9). In every dlxtn_2 state and in the ring cells' high-leakage states
+(inv_1 `A`, nand2_1 `A&B`), an off pfet_01v8_hvt leaking gate-induced drain leakage (GIDL)
+into VPB is the dominant device, and GIDL makes up 86 to 99 % of the state's current. The
+models give such a device 2.25 pA at w=0.42 and 1.50 pA at w=1, so the dlxtn_2 states whose
+dominant devices are narrow ones read 53 to 58 % above the kit, and inv_1 `A`, one w=1
+device, 74 % below it. dlxtn_2 therefore stays in the characterised file and leaves the
+released one, and stands on `signoff/pending` with its median. Nothing in the decks or the
+options was changed towards the kit.
+
+## Commands
+
+| command | does |
+|---|---|
+| `leakwatch characterize [--corner C] [--cell X] [--probability PIN=P] [--jobs N]` | simulates every reachable state and writes both libraries per corner (default tt_025C_1v80, all built cells), the state tables under `build/results/`, and prints `<cell>_median_pct` |
+| `leakwatch kit-median --limit-pct N` | reads both tt files, writes the per-cell reports and `reports/kit_median.md`, and prints `<cell>_median_pct` for every characterised cell and `released_over_limit`, the count of released cells of use case 1 over the limit |
+
+Bad input (an unknown cell or kit, a missing file, a garbled `when`, a corner name that
+does not parse, ngspice output that does not parse) prints one line and exits with status 2,
+with nothing written half.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `leakwatch/` | kit access, function model, states, write plans, weights, decks and sessions, measurement, the state table, the Liberty writer and reader, the kit median, the command line |
+| `decks/` | ngspice templates (`state_loop.sp`, `state_block.sp`, `op_check.sp`, `op_point.sp`) and the one options line |
+| `signoff/` | `leakwatch.toml`, the locked `leakwatch.limits.toml` (a copy, never edited) and `pending` |
+| `libs/` | the released tt sample (generated, its first line names the command) |
+| `reports/` | kit-median tables and histograms (generated, each names its command) |
+| `doc/design_review.rst` | the project's review table of the design review's findings |
+| `tests/` | pytest; `cases/` holds inputs the project writes itself, recorded runs of its own decks among them (`tests/cases/record_runs.py` writes those); `fixtures/` holds files taken from elsewhere |
