@@ -116,7 +116,7 @@ tt_025C_1v80.
      - The watch sample costs about 15 min on 2 cores and runs four times per CI run.
      - wasted budget
      - CI runs every state at one corner per section, the gmin test and fault 4 run on
-       dfrtp_4 at one corner, and the full sample is run by hand (the architecture,
+       dfrtp_4 at one corner, and the full sample runs outside CI (the architecture,
        revision 3, §11 and §16).
      - not yet: comes with the watch (``unbuilt:watch``) and fault 4
        (``unbuilt:fault:dfrtp_4_length_doubled``). ``.ci/run`` already prints each step's

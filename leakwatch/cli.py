@@ -35,7 +35,7 @@ def command_line(name: str, argv) -> str:
 
 def characterize(args, argv) -> int:
     kit = kitmod.open_kit(args.kit)
-    corners = [kitmod.parse_corner(c) for c in (args.corner or [REFERENCE])]
+    corners = list(dict.fromkeys(kitmod.parse_corner(c) for c in (args.corner or [REFERENCE])))
     cells = list(dict.fromkeys(args.cell or BUILT_CELLS))
     for c in cells:
         if c not in BUILT_CELLS:
@@ -137,8 +137,8 @@ def _state_table(folder: Path, cell: str) -> dict[str, dict]:
 
 
 def _medians(path: Path, cells: dict, shipped) -> dict[str, tuple]:
-    """cell -> (CellMedian, model, reachable, impossible, power, currents) for every cell that
-    liberty.read_library read from a written file."""
+    """cell -> (CellMedian, model, reachable, impossible, power, currents, cell_leakage_power) for
+    every cell that liberty.read_library read from a written file."""
     out = {}
     for cell, rc in cells.items():
         model = cellmodel.build(cell, shipped.cells[cell])
@@ -146,7 +146,7 @@ def _medians(path: Path, cells: dict, shipped) -> dict[str, tuple]:
         power = statesmod.by_state(model, reachable, rc.power, path.name, rc.name, "leakage_power")
         currents = statesmod.by_state(model, reachable, rc.currents, path.name, rc.name, "leakage_current")
         cm = compare.kit_median(model, reachable, power, shipped.cells[cell], shipped.header["leakage_power_unit"])
-        out[cell] = (cm, model, reachable, impossible, power, currents)
+        out[cell] = (cm, model, reachable, impossible, power, currents, rc.cell_leakage_power)
     return out
 
 
@@ -159,8 +159,9 @@ def kit_median(args, argv) -> int:
     shipped = kitmod.read_shipped(kit.lib_path(REFERENCE), list(dict.fromkeys([*read[characterised], *read[released]])))
     command = command_line("kit-median", argv)
     found = []
-    for cell, (cm, model, reachable, impossible, power, currents) in _medians(characterised, read[characterised], shipped).items():
-        found.append((cm, power, currents, probability.weights(model, reachable), impossible,
+    for cell, (cm, _model, reachable, impossible, power, currents, clp) in _medians(
+            characterised, read[characterised], shipped).items():
+        found.append((cm, power, currents, clp, impossible,
                       _state_table(Path(args.results), cell), compare.device_labels(kitmod.subckt_text(kit, cell)),
                       {s.id: s.when for s in reachable}))
     in_released = _medians(released, read[released], shipped)
@@ -175,8 +176,8 @@ def kit_median(args, argv) -> int:
              "that covers it. The limit applies to the six cells of use case 1; the ring cells' medians are "
              "printed, not gated.", "",
              "| cell | median % | worst state | pW | least state | pW | released |", "|---|---|---|---|---|---|---|"]
-    for cm, power, currents, weights, impossible, breakdown, devices, when in found:
-        compare.cell_report(cm, reports, command, characterised.name, args.limit_pct, currents, weights,
+    for cm, power, currents, clp, impossible, breakdown, devices, when in found:
+        compare.cell_report(cm, reports, command, characterised.name, args.limit_pct, currents, clp,
                             impossible, breakdown, devices)
         worst, least = compare.worst_and_least(power)
         lines.append(f"| {cm.cell} | {cm.median_pct:.1f} | `{when[worst]}` | {power[worst] * 1e12:.4g} | "

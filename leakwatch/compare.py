@@ -126,7 +126,7 @@ def device_labels(subckt: str) -> dict[str, str]:
 # ---------------------------------------------------------------- reports
 
 def cell_report(cm: CellMedian, out_dir: Path, command: str, source: str, limit_pct: float,
-                currents: dict, weights: dict, impossible: list, breakdown: dict,
+                currents: dict, cell_leakage_power: float, impossible: list, breakdown: dict,
                 devices: dict) -> list[Path]:
     """Text table and PNG histogram of one cell's states against the kit: error, per-pin split,
     share of GIDL, dominant device, worst and least state, cell_leakage_power and the plain
@@ -139,7 +139,6 @@ def cell_report(cm: CellMedian, out_dir: Path, command: str, source: str, limit_
     power = {e.state_id: e.written_w for e in cm.errors}
     when = {e.state_id: e.when for e in cm.errors}
     worst, least = worst_and_least(power)
-    clp = sum(weights[sid] * p for sid, p in power.items())
     mean = sum(power.values()) / len(power)
     lines = [f"# {cm.cell}: states against the kit's tt_025C_1v80 leakage_power", "",
              f"Made by `{command}`, from {source}.", "",
@@ -147,7 +146,8 @@ def cell_report(cm: CellMedian, out_dir: Path, command: str, source: str, limit_
              f"use case 1 is {limit_pct:g} %)",
              f"- worst state: `{when[worst]}` {power[worst] * 1e12:.4g} pW; least: `{when[least]}` "
              f"{power[least] * 1e12:.4g} pW",
-             f"- cell_leakage_power: {clp * 1e12:.4g} pW; plain mean {mean * 1e12:.4g} pW", "",
+             f"- cell_leakage_power: {cell_leakage_power * 1e12:.4g} pW as written; plain mean of the states "
+             f"{mean * 1e12:.4g} pW", "",
              "GIDL is the gate-induced drain and source leakage of all devices (BSIM4 igidl + igisl) as a "
              "share of the current drawn from VPWR and VPB. The dominant device carries the greatest current "
              "of one mechanism (channel of an off device, GIDL, junction). Both come from the state's seeded "

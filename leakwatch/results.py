@@ -97,20 +97,18 @@ def run_round(pool: spice.Pool, setups: list[spice.CellSetup], todo: dict, hold:
                                          spice.op_deck(setup, section, seeds, corners, options), setup.spinit,
                                          [f"{c.name}.{s.state.id}" for c in corners for s in seeds])
                            for setup, section, seeds, corners in ops])
-    points: dict = {}
+    op_lines: dict = {}         # (cell, "<corner>.<state>") -> fields
+    op_errors: dict = {}        # (cell, corner name) -> ngspice error lines of that point
     for (setup, _section, _seeds, _corners), out in zip(ops, op_outputs):
-        for key, fields in out.lines.items():
-            points[(setup.cell, key)] = fields
-        for corner, errors in out.errors.items():
-            points[(setup.cell, f"err:{corner}")] = errors
+        op_lines.update({(setup.cell, key): fields for key, fields in out.lines.items()})
+        op_errors.update({(setup.cell, corner): errors for corner, errors in out.errors.items()})
     found = {}
     for (cell, corner, state), (tran, errors) in trans.items():
         setup = by_cell[cell]
-        fields = points.get((cell, f"{corner.name}.{state.id}"))
+        fields = op_lines.get((cell, f"{corner.name}.{state.id}"))
         label = f"{cell} {state.when} at {corner.name}"
-        op = (measure.op_point(fields, setup.outputs, setup.subckt.devices, label) if fields else None)
-        op_errors = list(points.get((cell, f"err:{corner.name}"), []))
-        found[(cell, corner.name, state.id)] = (tran, errors, op, op_errors)
+        op = measure.op_point(fields, setup.outputs, setup.subckt.devices, label) if fields else None
+        found[(cell, corner.name, state.id)] = (tran, errors, op, list(op_errors.get((cell, corner.name), [])))
     return found
 
 
@@ -133,8 +131,8 @@ def characterize(pool: spice.Pool, setups: list[spice.CellSetup], corners: list[
         again = {}
         for (cell, cname, sid), (tran, errors, op, op_errors) in found.items():
             run = runs[(cell, cname)]
-            corner, _ = todo[(cell, cname)]
-            state = next(s for s in run.reachable if s.id == sid)
+            corner, wanted = todo[(cell, cname)]
+            state = next(s for s in wanted if s.id == sid)
             setup = by_cell[cell]
             try:
                 run.measured[sid] = measure.evaluate(

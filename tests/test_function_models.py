@@ -155,9 +155,8 @@ def test_report_lists_each_impossible_state_with_its_rule(enumerated, tmp_path):
     r, imp = enumerated["dfbbp_1"]
     errors = [compare.StateError(s.id, s.when, s.when, (2 + k) * 1e-12, 2e-12) for k, s in enumerate(r)]
     cur = {s.id: {"VPWR": 1e-13, "VPB": 1e-12, "VNB": -5e-13, "VGND": -6e-13} for s in r}
-    w = {s.id: 1 / len(r) for s in r}
     why = {s.id: {"gidl": 9e-13, "dominant": ("X1", "GIDL", 8e-13)} for s in r}
-    txt, _png = compare.cell_report(compare.CellMedian("dfbbp_1", errors), tmp_path, "test", "test", 25.0, cur, w,
+    txt, _png = compare.cell_report(compare.CellMedian("dfbbp_1", errors), tmp_path, "test", "test", 25.0, cur, 1e-12,
                                     imp, why, {"X1": "pfet_01v8_hvt w=0.42"})
     text = txt.read_text()
     assert "Impossible combinations (12, not simulated)" in text

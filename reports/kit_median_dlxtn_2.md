@@ -4,7 +4,7 @@ Made by `leakwatch kit-median --limit-pct 25`, from leakwatch_sky130_fd_sc_hd__t
 
 - median of abs(relative error): 34.3 % (the limit for the six cells of use case 1 is 25 %)
 - worst state: `D&GATE_N&!Q` 15.21 pW; least: `!D&GATE_N&Q` 6.098 pW
-- cell_leakage_power: 10.62 pW; plain mean 10.63 pW
+- cell_leakage_power: 10.62 pW as written; plain mean of the states 10.63 pW
 
 GIDL is the gate-induced drain and source leakage of all devices (BSIM4 igidl + igisl) as a share of the current drawn from VPWR and VPB. The dominant device carries the greatest current of one mechanism (channel of an off device, GIDL, junction). Both come from the state's seeded operating point; w is in um.
 

@@ -4,7 +4,7 @@ Made by `leakwatch kit-median --limit-pct 25`, from leakwatch_sky130_fd_sc_hd__t
 
 - median of abs(relative error): 43.6 % (the limit for the six cells of use case 1 is 25 %)
 - worst state: `A` 2.725 pW; least: `!A` 0.2217 pW
-- cell_leakage_power: 1.473 pW; plain mean 1.473 pW
+- cell_leakage_power: 1.473 pW as written; plain mean of the states 1.473 pW
 
 GIDL is the gate-induced drain and source leakage of all devices (BSIM4 igidl + igisl) as a share of the current drawn from VPWR and VPB. The dominant device carries the greatest current of one mechanism (channel of an off device, GIDL, junction). Both come from the state's seeded operating point; w is in um.
 
