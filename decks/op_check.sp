@@ -1,13 +1,12 @@
 leakwatch op check: {{cell}} in process section {{section}}
-* Rendered by leakwatch/spice.py: one instance of the cell per state, each with its own
-* supply and input sources at the state's final levels, and a .nodeset on every node at the
-* voltage its transient ended at, as a share of the supply. The session loops over the
-* section's corners, so the models load once per cell and section.
 .lib "{{models}}" {{section}}
 .include "{{netlist}}"
 .options {{options}}
 .param vdd={{vdd}}
 
+* ONE INSTANCE PER STATE
+* Each .nodeset gives a node's voltage at the end of its transient as a share of vdd, so the
+* seed follows the supply when a point alters it.
 {{instances}}
 
 .control

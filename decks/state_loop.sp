@@ -1,8 +1,4 @@
 leakwatch state loop: {{cell}} in process section {{section}}
-* Rendered by leakwatch/spice.py: one ngspice session over at most 120 (corner, state) blocks
-* of one cell, so the models load once. Each block sets the corner's temperature and supply,
-* writes the state with the plan's PWL vectors from every cell node at 0 V, holds it to
-* t_hold and echoes one STATE line.
 .lib "{{models}}" {{section}}
 .include "{{netlist}}"
 .options {{options}}

@@ -1,9 +1,3 @@
-"""Liberty boolean expressions (`function`, `when`, `next_state`, `clear`, ...).
-
-Grammar, as the Liberty reference gives it: `!A` and `A'` for NOT, `&`, `*` and a blank
-for AND, `|` and `+` for OR, `^` for XOR, parentheses, constants 0 and 1.
-Precedence: NOT > XOR > AND > OR.
-"""
 from __future__ import annotations
 
 import re
@@ -11,6 +5,8 @@ from dataclasses import dataclass
 
 from .errors import InputError
 
+# Liberty's grammar: `!A` and `A'` for NOT, `&`, `*` and a blank for AND, `|` and `+` for OR,
+# `^` for XOR. Precedence NOT > XOR > AND > OR.
 
 
 @dataclass(frozen=True)

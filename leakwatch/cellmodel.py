@@ -1,10 +1,3 @@
-"""Function model of a cell, read from its shipped Liberty groups (architecture §5).
-
-Variables are the input pins and each stored variable: `IQ` of an `ff` or `latch` group, or
-the internal node of a one-output `statetable` (sdlclkp_1's `M0`). The model says which
-stored values the present inputs force, and how a change of one input moves the stored value
-(a clock edge, an open latch, an asynchronous control, a statetable row).
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass, field

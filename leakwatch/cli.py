@@ -1,9 +1,3 @@
-"""Command line: `leakwatch characterize` and `leakwatch kit-median`.
-
-Bad input (unknown cell, unknown kit, missing file, garbled `when`, a corner name that does
-not parse, ngspice output that does not parse) is one line on stderr and exit status 2, with
-nothing written half.
-"""
 from __future__ import annotations
 
 import argparse
@@ -199,7 +193,7 @@ class _Parser(argparse.ArgumentParser):
 
 def main(argv: list[str] | None = None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
-    ap = _Parser(prog="leakwatch", description=__doc__.splitlines()[0])
+    ap = _Parser(prog="leakwatch", description="Per-state leakage of sky130 hd cells in ngspice, written as Liberty.")
     sub = ap.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
     ch = sub.add_parser("characterize", help="simulate every reachable state and write both libraries per corner")
     ch.add_argument("--kit", default=kitmod.DEFAULT_KIT)

@@ -1,9 +1,3 @@
-"""Kit median (architecture §9.1) and the per-cell state reports.
-
-Each written state is matched to the shipped tt `when` that covers it, by evaluating the
-shipped expression over the state's full assignment (shipped strings name forced variables
-too). Per cell: the median over its states of abs(written - kit) / kit.
-"""
 from __future__ import annotations
 
 import statistics

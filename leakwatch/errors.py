@@ -1,6 +1,3 @@
-"""The project's one error for bad input: a one-line message and exit status 2."""
-
-
 class InputError(Exception):
     """Bad or missing input: unknown cell, missing kit file, garbled `when`, bad corner name."""
 

@@ -1,10 +1,3 @@
-"""The process kit, found through $PDK_ROOT: corners, cell netlists, footprints and the
-shipped Liberty's header and cell groups (architecture §2, §3).
-
-A corner comes only from a shipped hd Liberty name that matches the strict pattern, and is
-cross-checked against that file's operating conditions; any other name in the folder (the
-`_ccsnoise` variants) is listed as skipped.
-"""
 from __future__ import annotations
 
 import os

@@ -1,10 +1,3 @@
-"""The written library: one Liberty file per corner (architecture §8.2-§8.4), and its reader.
-
-Per reachable state: `leakage_power` (related_pg_pin VPWR; the power drawn from the positive
-supply through VPWR and VPB, §8.3) and `leakage_current` with a `pg_current` for VPWR, VPB, VNB
-and VGND (signed into the cell). `cell_leakage_power` is the §8.1-weighted mean. Units and
-operating conditions follow the shipped header; no number is copied from a shipped table.
-"""
 from __future__ import annotations
 
 import re

@@ -1,17 +1,3 @@
-"""Judging one state from its loop run and its seeded operating point (architecture §7.2-§7.4).
-
-A state is measured when, in this order:
-- reached: at t_hold every output lies within 10 % of VDD of the rail the state implies;
-- settled: between t_hold/10 and t_hold no node moves by 1 uV or more and no pg current by
-  more than 0.1 % (or the floor); no input draws more than the floor; and the seeded DC
-  operating point holds the same outputs and gives every pg current within 0.1 % of the
-  transient's (or the floor). A state that is not settled is run again with the hold grown
-  once, to 100 s;
-- KCL closes over the four pg currents within the floor;
-- gmin times the sum of |V| over the device junctions is at most 0.1 % of the state's current.
-The floor of every per-pin comparison is the larger of 1e-3 of the state's largest pg current
-and 2e-16 A. A failure names cell, state and the figure that failed.
-"""
 from __future__ import annotations
 
 import math

@@ -1,14 +1,3 @@
-"""State weights for `cell_leakage_power` (architecture §8.1).
-
-Following *Power Dissipation and Timing in CMOS Circuits*, §2.5 (equilibrium probability of a
-signal) and the 0.5 of its experiments for primary inputs (§3.6.2), with the signals taken as
-independent: each input is 1 with probability 0.5 unless the user gives another. A stored
-variable that the inputs force has probability 1 for its forced value; a free one takes the
-equilibrium probability of its next-state function under the same input probabilities
-(the fixed point p = P(f | IQ=0) + (P(f | IQ=1) - P(f | IQ=0)) p where f reads IQ). A
-statetable node (sdlclkp_1's M0) takes the value its rows force, so its probability is
-that of being forced high given that it is forced: P(!CLK & (GATE|SCE)) / P(!CLK) = 0.75.
-"""
 from __future__ import annotations
 
 import itertools
@@ -18,6 +7,10 @@ from . import boolexpr
 from .cellmodel import CellModel
 from .errors import InputError
 
+# Equilibrium probabilities after *Power Dissipation and Timing in CMOS Circuits*, §2.5, with
+# the inputs independent: a free stored value takes the fixed point of its next-state
+# function, p = P(f | IQ=0) + (P(f | IQ=1) - P(f | IQ=0)) p; a statetable node takes the
+# share of its forced-high rows among its forced rows.
 SUM_TOLERANCE = 1e-12
 
 

@@ -1,10 +1,3 @@
-"""Every reachable state of each cell at each corner, measured or failed by name, and the
-state table of a run.
-
-A round runs every pending (corner, state) block in the loop decks, then one op deck per cell
-and section seeded from the transients' final node voltages. A state that is not settled
-goes into the next round with the next hold (architecture §7.2).
-"""
 from __future__ import annotations
 
 import csv

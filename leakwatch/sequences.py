@@ -1,11 +1,3 @@
-"""Write plans: the shortest input sequence that ends in a target state from every power-up
-value of the stored variables (architecture §6, design review R3).
-
-The search runs over sets of possible stored assignments. It starts with every input low
-and every stored value unknown (whatever the inputs do not force), changes one input per
-step, and stops where the inputs equal the target's and the set holds only the target's
-stored values. The plan is data: a list of input vectors, rendered to PWL at fixed edges.
-"""
 from __future__ import annotations
 
 import itertools

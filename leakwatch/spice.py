@@ -1,4 +1,3 @@
-"""Deck rendering and ngspice sessions in a process pool (architecture §7.1, §7.5)."""
 from __future__ import annotations
 
 import concurrent.futures as cf

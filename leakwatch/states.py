@@ -1,10 +1,3 @@
-"""A cell's states, reachable and impossible (architecture §5).
-
-A state is the full assignment of inputs and stored variables; its `when` string is only a
-rendering. A stored variable appears in `when` only where the inputs leave it free, and then
-through the output pin that shows it (`Q`, or `GCLK` for a clock gate's latch while CLK is
-high).
-"""
 from __future__ import annotations
 
 import itertools

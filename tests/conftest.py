@@ -1,4 +1,3 @@
-"""Shared fixtures: the kit, the shipped tt Liberty read once, and one characterisation run."""
 from __future__ import annotations
 
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""Liberty boolean expressions: operators, precedence, and garbled input (architecture §17)."""
 from __future__ import annotations
 
 import itertools

@@ -1,5 +1,3 @@
-"""Bad input on the command line: one line on stderr, exit status 2, nothing written half
-(architecture §17). No case here runs ngspice to its end."""
 from __future__ import annotations
 
 import os

@@ -1,14 +1,10 @@
-"""Function models of the eight cells against truth tables written out here from the kit's
-Liberty groups (architecture §2, §5): reachable and impossible counts, the rule of each
-impossible state, forced values and the capture of each clock edge. Only dlxtn_2, inv_1 and
-nand2_1 are simulated so far; the others' models are read and planned, not run."""
 from __future__ import annotations
 
 import itertools
 
 import pytest
 
-from leakwatch import cellmodel, kit, probability, states
+from leakwatch import cellmodel, kit, probability
 from leakwatch.errors import InputError
 
 

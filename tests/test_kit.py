@@ -1,4 +1,3 @@
-"""Kit access: corners from the shipped Liberty names (R5), cells, area, headers (architecture §2, §3, §17)."""
 from __future__ import annotations
 
 import pytest

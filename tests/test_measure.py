@@ -1,5 +1,3 @@
-"""Each bound of the measurement just past its limit, and recorded runs that must fail
-(architecture §7.2-§7.4)."""
 from __future__ import annotations
 
 import math

@@ -1,10 +1,3 @@
-"""nand2_1 `A&B` by a second route: a one-state deck written here, and one device alone.
-
-In `A&B` both pfet_01v8_hvt (w=1 l=0.15) are off with Y at 0 V, so each leaks GIDL into
-VPB: one such device alone must give the dominant device's current within 1 %, and twice
-its body current must give I(VPB) within 1 % (a factor of 2 or the wrong pin shows).
-Also the floor's absolute part against a pin with no path (R28).
-"""
 import csv
 import re
 import subprocess

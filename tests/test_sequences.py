@@ -1,4 +1,3 @@
-"""Write plans (architecture §6, design review R3) and their PWL rendering."""
 from __future__ import annotations
 
 import itertools

@@ -1,4 +1,3 @@
-"""State enumeration and minimal `when` strings (architecture §2, §5)."""
 from __future__ import annotations
 
 import pytest

@@ -1,4 +1,3 @@
-"""State weights (architecture §8.1) and the worst and least state of a cell."""
 import pytest
 
 from leakwatch import compare, probability

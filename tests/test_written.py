@@ -1,5 +1,3 @@
-"""The two written libraries: values against hand calculations, the release rule of a cell
-that misses its kit median (R13, R16, R19), and the kit-median figure (R18)."""
 from __future__ import annotations
 
 import csv

@@ -1,10 +1,3 @@
-"""Records the STATE and OP lines of short or unsettled runs of the project's own decks.
-
-    python tests/cases/record_runs.py
-
-Each case is one loop deck and one seeded op deck at tt_025C_1v80, run as characterisation
-runs them, with the hold or the options changed as its file says.
-"""
 from __future__ import annotations
 
 import sys
