@@ -7,6 +7,7 @@ alter vpb dc={{vdd}}
 tran {{tstep}} {{hold}}
 let tend = time[length(time)-1]
 set f_tend = $&tend
+unlet tend
 linearize
 {{lets}}
 echo STATE {{cell}} {{corner}} {{state}} hold={{hold}} tend=$f_tend {{fields}}

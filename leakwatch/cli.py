@@ -74,7 +74,8 @@ def characterize(args, argv) -> int:
     out = Path(args.out)
     written = []
     for c in corners:
-        shipped = kitmod.read_shipped(kit.lib_path(c.name), []) if c.name in shipped_corners else shipped_ref
+        shipped = (kitmod.read_shipped(kit.lib_path(c.name), [])
+                   if c.name in shipped_corners and c.name != REFERENCE else shipped_ref)
         header = liberty.header_from_shipped(shipped, c)
         good, notes = [], []
         for cell in cells:

@@ -234,11 +234,13 @@ def op_problem(tran: Transient, op: OpPoint, expected: dict, vdd: float) -> str 
     return None
 
 
-def evaluate(*, label: str, ids: tuple, vdd: float, tran: Transient | None, tran_errors: list,
+def evaluate(*, ids: tuple, vdd: float, tran: Transient | None, tran_errors: list,
              op: OpPoint | None, op_errors: list, expected: dict, devices, port_volts: dict,
              gmin: float) -> Measured:
     """Judge one state; raises RunFailure, or NotSettled where only the settling tests failed.
     `ids` is (cell, corner, state id, when); `expected` maps each output to its rail (0 or 1)."""
+    cell, corner, state, when = ids
+    label = f"{cell} {when} at {corner}"
     if tran_errors:
         raise RunFailure(f"ngspice failed: {label}: {tran_errors[0]}")
     if tran is None:
@@ -266,7 +268,6 @@ def evaluate(*, label: str, ids: tuple, vdd: float, tran: Transient | None, tran
         raise RunFailure(f"gmin bound exceeded: {label}: gmin x sum|V| = {bound:.3g} A, "
                          f"more than 0.1 % of {supply:.3g} A")
     entries = mechanisms(op, devices, volts, vdd)
-    cell, corner, state, when = ids
     return Measured(cell, corner, state, when, vdd, tran.hold, dict(tran.currents), dict(op.currents),
                     floor(tran.currents), resid, bound,
                     {"dominant": dominant(entries), "gidl": sum(a for _n, m, a in entries if m == "GIDL")})

@@ -46,10 +46,12 @@ def run_round(pool: spice.Pool, setups: list[spice.CellSetup], todo: dict, hold:
     """Loop decks, then op decks, for todo = {(cell, corner name): (Corner, [State])}.
     Returns {(cell, corner name, state id): (Transient | None, errors, OpPoint | None, errors)}."""
     by_cell = {s.cell: s for s in setups}
+    plans = {(cell, s.id): sequences.plan(by_cell[cell].model, s)
+             for (cell, _name), (_c, wanted) in todo.items() for s in wanted}
     loops = []
     for setup in setups:
         for section in kitmod.SECTIONS:
-            blocks = [spice.Block(c, s, sequences.plan(setup.model, s), hold)
+            blocks = [spice.Block(c, s, plans[(setup.cell, s.id)], hold)
                       for (cell, _name), (c, wanted) in todo.items()
                       if cell == setup.cell and c.process == section for s in wanted]
             for chunk in _chunks(blocks, spice.MAX_BLOCKS):
@@ -129,7 +131,7 @@ def characterize(pool: spice.Pool, setups: list[spice.CellSetup], corners: list[
             setup = by_cell[cell]
             try:
                 run.measured[sid] = measure.evaluate(
-                    label=f"{cell} {state.when} at {cname}", ids=(cell, cname, sid, state.when),
+                    ids=(cell, cname, sid, state.when),
                     vdd=corner.vdd, tran=tran, tran_errors=errors, op=op, op_errors=op_errors,
                     expected=expected_outputs(setup.model, state), devices=setup.subckt.devices,
                     port_volts=port_volts(state, corner.vdd), gmin=gmin)

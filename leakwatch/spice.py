@@ -120,7 +120,7 @@ def _grab(name: str, expr: str) -> list[str]:
 
 def loop_deck(setup: CellSetup, section: str, blocks: list[Block], options: str) -> str:
     pins = setup.model.inputs
-    nodes = setup.outputs + [f"xdut.{n}" for n in setup.inner]
+    nodes = [n if n in setup.outputs else f"xdut.{n}" for n in loop_nodes(setup)]
     block_tpl = (DECKS / "state_block.sp").read_text()
     frags = []
     for b in blocks:
@@ -224,7 +224,7 @@ def op_deck(setup: CellSetup, section: str, seeds: list[Seed], corners: list[kit
 @dataclass
 class SessionOutput:
     lines: dict             # block tag -> the fields of its result line
-    errors: dict            # block tag (None before the first block) -> ngspice error lines
+    errors: dict            # block tag (None outside every block) -> ngspice error lines
     ended: bool
 
 
@@ -324,7 +324,6 @@ class Pool:
         self.runs = build.resolve() / "runs"
         self.workers = max(1, workers or len(os.sched_getaffinity(0)))
         self.progress = progress
-        self.sessions = 0
 
     def run(self, sessions: list[Session]) -> list[SessionOutput]:
         if not sessions:
@@ -343,14 +342,15 @@ class Pool:
                 i = futures[fut]
                 s = sessions[i]
                 out = parse_output(fut.result(), s.cell, s.kind)
+                if out.errors.get(None):
+                    raise CouldNotRun(f"ngspice session of {s.cell} ({s.section}, {s.kind} deck) printed an "
+                                      f"error outside its blocks: {out.errors[None][0]}")
                 if not out.ended:
                     unfinished = [k for k in s.expected if k not in out.lines]
-                    why = f"; ngspice said: {out.errors[None][0]}" if out.errors.get(None) else ""
                     raise CouldNotRun(f"ngspice session of {s.cell} ({s.section}, {s.kind} deck) ended "
                                       f"without its END line, {len(unfinished)} of {len(s.expected)} results "
-                                      f"unfinished{why}")
+                                      "unfinished")
                 outputs[i] = out
-                self.sessions += 1
                 done += len(s.expected)
                 if self.progress:
                     what = "states simulated" if s.kind == "STATE" else "operating points"

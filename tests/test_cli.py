@@ -110,6 +110,20 @@ def test_garbled_ngspice_line(capsys, folders, monkeypatch):
     assert written(*folders) == []
 
 
+def test_ngspice_error_outside_every_block(capsys, folders, monkeypatch):
+    # an error before the first block (a model card that did not load, say) is never ignored,
+    # even where the session ends and every block prints its line
+    real = spice.run_deck
+
+    def run_deck(deck_text, spinit, run_dir=None):
+        return "Error: unknown model type sky130_fd_pr__nokit\n" + real(deck_text, spinit, run_dir)
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    fails_with_one_line(capsys, characterize(folders, "--cell", "inv_1"), "inv_1", "outside its blocks",
+                        "unknown model type")
+    assert written(*folders) == []
+
+
 # ---------------------------------------------------------------- kit-median
 
 def kit_median(tmp_path, characterised: Path, released: Path | None = None, results: Path | None = None):

@@ -89,8 +89,7 @@ def op(**change) -> measure.OpPoint:
 
 
 def judge(t=None, o=None, gmin=1e-18, expected=None):
-    return measure.evaluate(label="dlxtn_2 !D&GATE_N&Q at tt_025C_1v80",
-                            ids=("dlxtn_2", "tt_025C_1v80", "s01_1", "!D&GATE_N&Q"), vdd=VDD,
+    return measure.evaluate(ids=("dlxtn_2", "tt_025C_1v80", "s01_1", "!D&GATE_N&Q"), vdd=VDD,
                             tran=t or tran(), tran_errors=[], op=o or op(), op_errors=[],
                             expected=expected or {"q": 1}, devices=DEVICES, port_volts=PORTS, gmin=gmin)
 
@@ -242,7 +241,7 @@ def test_gmin_bound_unknown_node():
 # failures are named, never numbers
 def test_ngspice_error_names_cell_and_state():
     with pytest.raises(RunFailure) as exc:
-        measure.evaluate(label="dlxtn_2 !D&GATE_N&Q at tt_025C_1v80", ids=("dlxtn_2", "tt", "s", "w"), vdd=VDD,
+        measure.evaluate(ids=("dlxtn_2", "tt_025C_1v80", "s01_1", "!D&GATE_N&Q"), vdd=VDD,
                          tran=None, tran_errors=["doAnalyses: TRAN:  Timestep too small"], op=None,
                          op_errors=[], expected={"q": 1}, devices=DEVICES, port_volts=PORTS, gmin=1e-18)
     assert "dlxtn_2 !D&GATE_N&Q" in str(exc.value) and "Timestep too small" in str(exc.value)
@@ -320,7 +319,7 @@ def test_r21_input_current_above_the_floor_is_not_settled(setups, enumerated):
     assert "input RESET_B draws" in measure.input_problem(t)
     s = next(s for s in enumerated["dfrtp_4"][0] if s.when == "!CLK&D&RESET_B&!Q")
     with pytest.raises(NotSettled):
-        measure.evaluate(label="dfrtp_4", ids=("dfrtp_4", "tt_025C_1v80", s.id, s.when), vdd=VDD, tran=t,
+        measure.evaluate(ids=("dfrtp_4", "tt_025C_1v80", s.id, s.when), vdd=VDD, tran=t,
                          tran_errors=[], op=o, op_errors=[], expected=results.expected_outputs(setup.model, s),
                          devices=setup.subckt.devices, port_volts=results.port_volts(s, VDD), gmin=1e-18)
 
