@@ -1,14 +1,15 @@
 Review table of the design review
 =================================
 
-The table below is the project's own record of the findings R1 to R32 of *Design review
+The tables below are the project's own record of the findings R1 to R47 of *Design review
 of architecture revision 1* and its later sections *Second reading, and architecture
-revision 3*, *Review of revision 3* and *Review of the surrogate change (R26)*. Each row
-gives the failing case with the review's figures, its severity, the fix in the
-architecture, revision 3, and the test or run that shows it, or the row on
-``signoff/pending`` that will bring it. The project stands at step 1 of the build order
-(the architecture, revision 3, §1), with dlxtn_2, inv_1 and nand2_1 simulated at
-tt_025C_1v80.
+revision 3*, *Review of revision 3*, *Review of the surrogate change (R26)* and *Review of
+the first landing (revision 4)*. Each row gives the failing case with the review's figures,
+its severity, the fix in the architecture, and the test or run that shows it, or the row on
+``signoff/pending`` that will bring it. The project stands at step 1 of the build order with
+the additions of revision 4 (the architecture, revision 4, §1): dlxtn_2, inv_1 and nand2_1
+are simulated at tt_025C_1v80 on the kit's layout as extracted by Magic. Rows R1 to R32 cite
+the section of revision 3 where their fix was first written; revision 4 keeps those fixes.
 
 .. list-table:: Findings R1 to R32
    :header-rows: 1
@@ -162,10 +163,14 @@ tt_025C_1v80.
        the stored state and every pg current within 0.1 %, or the hold grows. The seed is
        explicit, because ``op`` in the loop's session does not start from the transient
        (the architecture, revision 3, §7.2).
-     - ``tests/test_measure.py::test_r14_transient_stopped_short_fails_the_op_comparison``
-       (every dlxtn_2 state of a recorded 10 µs run). The state table of each run
-       (``build/results/<corner>/<cell>.csv``) prints the op deck's largest difference
-       from the transient per state in its ``op_difference_A`` column.
+     - Since revision 4 (R36) the seeded op is the written value where it is confirmed, and
+       the transient must approach it.
+       ``tests/test_measure.py::test_r14_transient_stopped_short_writes_the_op_it_approaches``
+       (every dlxtn_2 state of a recorded 10 µs run, still moving, approaches its op and
+       the op is written) and
+       ``tests/test_measure.py::test_r14_transient_stopped_short_that_stalls_fails``. The
+       state table of each run (``build/results/<corner>/<cell>.csv``) keeps the
+       transient's currents at t_hold and t_hold/10 beside the op's.
    * - R15
      - At ss_n40C_1v28 the 1 pW part of max(5 %, 1 pW) passes a 0.2 pW state written as 0
        or as 1 pW.
@@ -231,12 +236,13 @@ tt_025C_1v80.
        not settled, and no ``gate_leakage`` is written while the models carry no gate
        current (the architecture, revision 3, §7.4 and §8.2).
      - ``tests/test_measure.py::test_r21_input_current_above_the_floor_is_not_settled``
-       (a recorded dfrtp_4 run with RESET_B low, held 10 µs),
+       (a recorded dfrtp_4 run of ``!CLK&D&RESET_B&!Q``, that is with RESET_B high, held
+       10 µs, whose RESET_B input still draws 66 fA),
        ``tests/test_measure.py::test_input_current_just_past_the_floor``,
        ``tests/test_measure.py::test_kcl_just_past_the_floor`` and
        ``tests/test_written.py::test_header_and_groups`` (no ``gate_leakage``).
 
-       not yet: KCL on a settled dfrtp_4 state comes with dfrtp_4
+       not yet: KCL on a settled dfrtp_4 state with RESET_B low comes with dfrtp_4
        (``leakwatch:liberty:sky130_fd_sc_hd__dfrtp_4/tt_025C_1v80/present``).
    * - R22
      - With signoff judging only the released file, the characterised cells are not read
@@ -251,10 +257,12 @@ tt_025C_1v80.
      - A pin that carries almost nothing reads round-off of either sign, which fails the
        per-pin comparisons at 0.1 % and keeps both ring cells from settling.
      - blocks a release
-     - One floor for every per-pin comparison, since R28 the larger of 1e-3 of the state's
-       largest pg current and 2e-16 A (the architecture, revision 3, §7.2).
-     - ``tests/test_measure.py::test_idle_pin_reading_round_off_of_opposite_signs_passes``
-       and ``tests/test_measure.py::test_idle_pin_just_past_the_floor_fails``.
+     - One floor for every per-pin comparison, since R35 the larger of 1e-3 of the state's
+       largest pg current and 1e-15 A (the architecture, revision 4, §7.2).
+     - ``tests/test_measure.py::test_idle_pin_reading_round_off_of_opposite_signs_passes``,
+       ``tests/test_measure.py::test_idle_pin_just_past_the_floor_fails`` and, on a recorded
+       run, ``tests/test_measure.py::test_round_off_of_opposite_signs_on_a_pin_without_a_path``
+       (inv_1 ``!A`` VPB, -3.5e-17 A in the transient and +3.5e-17 A in the op).
    * - R24
      - An op check per (cell, corner) costs 1,200 model loads over the grid, and a 10 ms
        first hold is too short at -40 C.
@@ -262,15 +270,14 @@ tt_025C_1v80.
      - The hold starts at 10 s and can grow once to 100 s, the most that the 100 ps ramps
        allow. One op deck per (cell, section) loops over the section's corners, 40 loads
        for the grid (the architecture, revision 3, §7.2 and §16).
-     - The holds (``measure.HOLDS``, asserted in
+     - Not met (R42). The holds (``measure.HOLDS``, asserted in
        ``tests/test_measure.py::test_thresholds_are_finite_and_positive``) and one op deck
        per cell and section (``results.run_round``) are built. In the run of
-       ``leakwatch characterize`` at tt_025C_1v80, dlxtn_2 ``!D&GATE_N&!Q`` and
-       ``D&GATE_N&Q`` failed the slope test after 10 s (an inner node moved 1.2 to 1.3 µV)
-       and settled at 100 s.
+       ``leakwatch characterize`` at tt_025C_1v80 after the extraction, every state of the
+       three cells was written from its confirmed op after the first 10 s hold.
 
-       not yet: the bench report comes with ``leakwatch bench`` (``unbuilt:bench``), and
-       the run at ss_n40C_1v28 with the corner (``unbuilt:corner:ss_n40C_1v28``).
+       not yet: the row stands open until ``leakwatch bench`` (``unbuilt:bench``) shows no
+       second hold at tt_025C_1v80 and at ss_n40C_1v28 (``unbuilt:corner:ss_n40C_1v28``).
    * - R25
      - With ngspice's default trapezoidal rule the long hold rings five orders above the
        state's current while KCL still closes, and ngspice runs at 27 C unless a deck says
@@ -279,8 +286,9 @@ tt_025C_1v80.
      - ``method=gear`` in the one options file, a test that a run without it fails the op
        comparison, and every deck sets its corner's temperature (the architecture,
        revision 3, §7.4).
-     - ``tests/test_measure.py::test_r25_trapezoidal_run_fails_the_op_comparison`` (a
-       recorded inv_1 run under ``tests/cases/``) and
+     - ``tests/test_measure.py::test_r25_trapezoidal_run_is_not_settled`` (a recorded inv_1
+       run under ``tests/cases/``, whose transient neither approaches the op nor holds its
+       input current within the floor) and
        ``tests/test_written.py::test_options_equal_the_signoff_configuration``. The loop
        and op decks set ``temp`` at each corner.
    * - R26
@@ -305,12 +313,12 @@ tt_025C_1v80.
      - A floor of 1e-3 plus 1e-18 A lies below the op's round-off at -40 C, and a pin
        without a path then has no agreed sign.
      - blocks a release
-     - The floor is the larger of 1e-3 of the largest pg current and 2e-16 A, with a test
-       that a pin without a path stays below it at the coldest corner (the architecture,
-       revision 3, §7.2).
+     - The floor is the larger of 1e-3 of the largest pg current and 2e-16 A, since R35
+       1e-15 A, with a test that a pin without a path stays below it at the coldest corner
+       (the architecture, revision 4, §7.2).
      - ``tests/test_second_route.py::test_pin_without_a_path_stays_below_the_floor``
-       (nand2_1 ``!A&!B`` VPB at tt_n40C_1v28 and tt_n40C_1v80) and
-       ``tests/test_measure.py::test_floor_absolute_part``.
+       (nand2_1 ``!A&!B`` VPB at ss_n40C_1v28 and ff_n40C_1v95, in the transient and in
+       each op that Newton solved) and ``tests/test_measure.py::test_floor_absolute_part``.
    * - R29
      - A pin that reads exactly 0 on part of the grid puts ln 0 into the spline, and
        clamping makes the cubic ring.
@@ -344,6 +352,168 @@ tt_025C_1v80.
        in the options file and in signoff's ``[spice] options``) and
        ``tests/test_measure.py::test_gmin_bound_just_past`` (the bound per state).
 
+
+.. list-table:: Findings R33 to R47, from the review of the first landing
+   :header-rows: 1
+   :widths: 5 26 10 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R33
+     - The kit's SPICE netlist has no junction areas or perimeters, so BSIM4 gives every
+       junction 1e-14 A that ignores temperature: 77 % of nand2_1 ``!A&!B`` at tt, and
+       most of every cold state.
+     - wrong figure shipped
+     - The kit's layout is extracted by Magic from its ``mag`` views with junction
+       geometry and no resistance into ``build/netlists/``, checked against the kit
+       netlist, and simulated. signoff simulates the same extraction through
+       ``parasitics = "c"`` (the architecture, revision 4, §3 and §15).
+     - ``tests/test_extract.py`` (all eight cells pass the check, each with every ``ad``,
+       ``as``, ``pd`` and ``ps`` above zero);
+       ``tests/test_second_route.py::test_nand2_1_values_of_the_extraction`` (0.0176 pW,
+       the review's 0.0177 pW within 5 %) and
+       ``tests/test_second_route.py::test_inv_1_off_nfet_at_minus_40_c`` (inv_1 ``!A``
+       below 1 fA on VPWR at ss_n40C_1v28 and tt_n40C_1v80). Both signoff runs of
+       ``make test`` use ``parasitics = "c"``.
+   * - R34
+     - An op that Newton does not solve from the seed falls back to gmin stepping, source
+       stepping or "Transient op", which ignores the seed, and a first probe took the
+       fallback for the answer.
+     - wrong figure shipped
+     - Every op log is read. A fallback note means the seed was not used, the value is
+       never written or compared, and each instance of that deck runs again alone. A
+       second op at a tenth of reltol and vntol must be solved from the seed too (the
+       architecture, revision 4, §7.2 and §7.4).
+     - ``tests/test_measure.py::test_fallback_notes``,
+       ``tests/test_measure.py::test_r34_r44_fallback_in_a_shared_op_deck_voids_every_instance``
+       (a recorded dlxtn_2 op log at ss_n40C_1v28 with "Transient op"),
+       ``tests/test_measure.py::test_tightened_op_just_past_a_tenth_of_a_percent``.
+
+       not yet: the options study of all four tolerances at the coldest points comes with
+       the gmin study (``unbuilt:gmin_study``).
+   * - R35
+     - A floor of 2e-16 A lies below what the solver leaves unbalanced over the four pg
+       pins of a cold state, so KCL fails there.
+     - blocks a release
+     - Floor = the larger of 1e-3 of the largest pg current and 1e-15 A (the architecture,
+       revision 4, §7.2).
+     - ``tests/test_measure.py::test_floor_absolute_part``,
+       ``tests/test_measure.py::test_kcl_absolute_floor`` and
+       ``tests/test_second_route.py::test_pin_without_a_path_stays_below_the_floor``.
+
+       not yet: KCL on a recorded ss_n40C_1v28 op of every state comes with that corner
+       (``unbuilt:corner:ss_n40C_1v28``).
+   * - R36
+     - The slope test's 1 µV bound is ngspice's own default vntol, and states whose
+       currents had settled needed the 100 s hold for moves of 1.2 µV.
+     - wasted budget
+     - The slope test gives way to a test that the transient approaches its op: each pg
+       current within 0.1 % or the floor of the op's at t_hold, or its distance to the op
+       at least halved over the last decade of the hold. ``vntol`` joins the options
+       (the architecture, revision 4, §7.2).
+     - ``tests/test_measure.py::test_written_value_is_the_op_where_the_transient_approaches_it``,
+       ``tests/test_measure.py::test_approach_ratio_just_past_a_half``,
+       ``tests/test_measure.py::test_transient_that_stalls_fails`` and
+       ``tests/test_measure.py::test_transient_that_moves_away_fails``. At tt_025C_1v80 no
+       state of the three cells needed the 100 s hold.
+   * - R37
+     - No second route depends on temperature, so a deck that drops ``option temp`` passes
+       the suite.
+     - wrong figure shipped
+     - A hand deck for a channel-dominated state at two corners of different temperature
+       (the architecture, revision 4, §9).
+     - not yet: inv_1 ``!A`` at tt_025C_1v80 and tt_100C_1v80 comes with the repairs of
+       R37 to R41, the next step of the build order.
+   * - R38
+     - Three mutations survive the suite: the kit median as a mean, ``--probability``
+       dropped before the writer, and the input-current check picking the signed largest.
+     - wrong figure shipped
+     - Tests only (the architecture, revision 4, §9).
+     - not yet: comes with the repairs of R37 to R41.
+   * - R39
+     - A corner that parses but is not shipped is simulated (9.99 V) and runs with no
+       limit.
+     - blocks a release
+     - A corner is a shipped name or a section's point inside the shipped box, and each
+       session stops by a count (the architecture, revision 4, §17).
+     - not yet: comes with the repairs of R37 to R41.
+   * - R40
+     - A run of part of the library overwrites both tt files with one cell, and a failing
+       requested cell exits 0.
+     - wrong figure shipped
+     - A library file is written from the state tables of every cell of the
+       configuration, and a requested cell that is not written exits 1 (the architecture,
+       revision 4, §17).
+     - not yet: comes with the repairs of R37 to R41.
+   * - R41
+     - A written file missing a group crashes ``kit-median`` after it has written some
+       reports, and non-positive counts and limits are accepted.
+     - wrong figure shipped
+     - Read and check all input before writing, and reject non-positive counts and limits
+       (the architecture, revision 4, §17).
+     - not yet: comes with the repairs of R37 to R41.
+   * - R42
+     - The review table said R24 was met while two tt states needed the second hold, and
+       R21's row described its recorded case as having RESET_B low.
+     - wrong figure shipped
+     - The rows are re-read against the code at every change.
+     - This table: R21's row now names the recorded state, ``!CLK&D&RESET_B&!Q``, with
+       RESET_B high, and R24 stands open until the bench shows no second hold at
+       tt_025C_1v80 and ss_n40C_1v28.
+   * - R43
+     - Extracted from the GDS, dfbbp_1 loses RESET_B and every cell's ports change order,
+       which a device check alone passes.
+     - blocks a release
+     - Extract from the ``mag`` views, and compare the port list and its order too (the
+       architecture, revision 4, §3).
+     - ``tests/test_extract.py`` (ports in the kit netlist's order on all eight cells,
+       dfbbp_1 keeps RESET_B, and a moved port fails by cell name).
+   * - R44
+     - One hard instance sends the whole shared op deck into ngspice's fallback and another
+       instance comes back in the other stored state.
+     - wrong figure shipped
+     - A fallback note in a deck voids every instance in it, and each runs again in a deck
+       of its own (the architecture, revision 4, §7.2).
+     - ``tests/test_measure.py::test_r34_r44_fallback_in_a_shared_op_deck_voids_every_instance``
+       and ``tests/test_measure.py::test_fallback_sends_each_instance_to_a_deck_of_its_own``
+       (the recorded dlxtn_2 sessions at ss_n40C_1v28: one shared deck, then six decks of
+       one instance).
+   * - R45
+     - Fault 4 as first written would be stopped by the extraction check and names the kit
+       netlist's fingers, not the extraction's.
+     - blocks a release
+     - The patch acts on the checked netlist and picks the fingers by their terminals (the
+       architecture, revision 4, §14).
+     - not yet: comes with fault 4 (``unbuilt:fault:dfrtp_4_length_doubled``).
+   * - R46
+     - Magic writes the capacitor lines in another order on every run, so a cache key or
+       fingerprint on the netlist would change with nothing changed.
+     - wasted budget
+     - The extraction is written in a canonical form, capacitors sorted and renumbered (the
+       architecture, revision 4, §3).
+     - ``tests/test_extract.py`` (two extractions of the eight cells are byte-identical).
+   * - R47
+     - At ss, -40 C, 1.28 V Newton does not solve four of the six dlxtn_2 ops from their
+       seeds, although each transient has settled, and a rule that fails every state
+       without a solved op leaves dlxtn_2 out of every cold file.
+     - blocks a release
+     - The written value is the confirmed op where Newton solves both ops from the seed,
+       and otherwise the settled transient, with the state table naming which (the
+       architecture, revision 4, §7.2).
+     - ``tests/test_measure.py::test_r47_cold_states_written_from_op_or_settled_transient``
+       (the recorded dlxtn_2 run at ss_n40C_1v28: two states from their confirmed ops, four
+       from their settled transients),
+       ``tests/test_measure.py::test_fallback_writes_the_settled_transient_and_says_so``,
+       ``tests/test_measure.py::test_settled_transient_move_just_past_a_tenth_of_a_percent``
+       and ``tests/test_measure.py::test_transient_still_moving_without_an_op_fails``.
+       ``itl1`` is 1000 in the options.
+
+       not yet: the choice of ``itl1`` across corners comes with the gmin study
+       (``unbuilt:gmin_study``).
+
 Cases from the second reading of the plan
 -----------------------------------------
 
@@ -361,8 +531,10 @@ steps.
   the whole bank.
 - **R14, a slow inner node.** A node with a time constant far beyond the hold barely
   moves within it, and the slope test alone would call the state settled. Fixed by the
-  seeded op deck
-  (``tests/test_measure.py::test_r14_transient_stopped_short_fails_the_op_comparison``).
+  seeded op deck, whose confirmed op is the written value since revision 4, with a
+  transient that must approach it
+  (``tests/test_measure.py::test_r14_transient_stopped_short_writes_the_op_it_approaches``
+  and ``tests/test_measure.py::test_r14_transient_stopped_short_that_stalls_fails``).
 - **R15, tenths of a pW at cold corners.** The 1 pW part of the bound passes any value of
   a state that draws tenths of a pW. Not built yet. The rule is that checks 9.2, 9.3 and
   9.6 also hold values below 20 pW within 10 %, with points below 0 C, and it stands in

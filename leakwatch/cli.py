@@ -6,7 +6,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import cellmodel, compare, liberty, probability, results, spice
+from . import cellmodel, compare, liberty, measure, probability, results, spice
 from . import kit as kitmod
 from . import states as statesmod
 from .errors import CouldNotRun, InputError, RunFailure
@@ -45,15 +45,16 @@ def characterize(args, argv) -> int:
     if unknown:
         raise InputError(f"--probability names {', '.join(unknown)}, which no characterised cell has")
     build = Path(args.build)
-    setups = [spice.setup_cell(kit, models[c], build) for c in cells]
+    setups = spice.setup_cells(kit, [models[c] for c in cells], build)
     areas = {c: kitmod.cell_area(kit, c) for c in cells}
     ref = kitmod.parse_corner(REFERENCE)
     need = list(dict.fromkeys([ref] + corners))
     pool = spice.Pool(build, workers=args.jobs)
     runs = results.characterize(pool, setups, need)
+    labels = {s.cell: s.subckt.labels() for s in setups}
     for c in need:
         for cell in cells:
-            results.write_table(runs[(cell, c.name)], build / "results" / c.name / f"{cell}.csv")
+            results.write_table(runs[(cell, c.name)], build / "results" / c.name / f"{cell}.csv", labels[cell])
 
     # A cell of the six that misses its kit median at tt leaves the released file of every
     # corner, since the same models serve them all.
@@ -111,7 +112,8 @@ def characterize(args, argv) -> int:
 # ---------------------------------------------------------------- kit-median
 
 def _state_table(folder: Path, cell: str) -> dict[str, dict]:
-    """State id -> the device breakdown (GIDL current, dominant device) of one cell's run."""
+    """State id -> the device breakdown (GIDL current, dominant device) of one cell's run; None
+    for a state written from its settled transient, which has no solved op to break down."""
     path = folder / f"{cell}.csv"
     if not path.exists():
         raise InputError(f"missing state table {path}: the dominant devices come from it")
@@ -123,9 +125,15 @@ def _state_table(folder: Path, cell: str) -> dict[str, dict]:
             raise InputError(f"{path} does not parse: missing columns")
         if r["failure"]:
             continue
+        if r["written_from"] not in measure.WRITTEN_FROM:
+            raise InputError(f"{path} does not parse: {r['state']} written from {r['written_from']!r}")
+        if r["written_from"] == "transient":
+            out[r["state"]] = None
+            continue
         try:
             out[r["state"]] = {"gidl": float(r["GIDL_A"]),
-                               "dominant": (r["dominant_device"], r["dominant_mechanism"], float(r["dominant_A"]))}
+                               "dominant": (r["dominant_device"], r["dominant_model"], r["dominant_mechanism"],
+                                            float(r["dominant_A"]))}
         except ValueError:
             raise InputError(f"{path} does not parse: a number of {r['state']}") from None
     return out
@@ -157,7 +165,7 @@ def kit_median(args, argv) -> int:
     for cell, (cm, _model, reachable, impossible, power, currents, clp) in _medians(
             characterised, read[characterised], shipped).items():
         found.append((cm, power, currents, clp, impossible,
-                      _state_table(Path(args.results), cell), compare.device_labels(kitmod.subckt_text(kit, cell)),
+                      _state_table(Path(args.results), cell),
                       {s.id: s.when for s in reachable}))
     in_released = _medians(released, read[released], shipped)
     gated = [c for c in in_released if c in compare.UC1_CELLS]
@@ -171,9 +179,9 @@ def kit_median(args, argv) -> int:
              "that covers it. The limit applies to the six cells of use case 1; the ring cells' medians are "
              "printed, not gated.", "",
              "| cell | median % | worst state | pW | least state | pW | released |", "|---|---|---|---|---|---|---|"]
-    for cm, power, currents, clp, impossible, breakdown, devices, when in found:
+    for cm, power, currents, clp, impossible, breakdown, when in found:
         compare.cell_report(cm, reports, command, characterised.name, args.limit_pct, currents, clp,
-                            impossible, breakdown, devices)
+                            impossible, breakdown)
         worst, least = compare.worst_and_least(power)
         lines.append(f"| {cm.cell} | {cm.median_pct:.1f} | `{when[worst]}` | {power[worst] * 1e12:.4g} | "
                      f"`{when[least]}` | {power[least] * 1e12:.4g} | {'yes' if cm.cell in in_released else 'no'} |")

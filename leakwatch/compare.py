@@ -98,30 +98,10 @@ def worst_and_least(values: dict) -> tuple[str, str]:
     return worst, least
 
 
-def device_labels(subckt: str) -> dict[str, str]:
-    """Device name -> `pfet_01v8_hvt w=0.42` from the kit's subcircuit (w in um: the kit's
-    models set scale 1e-6, so w=420000u is 0.42)."""
-    out = {}
-    for ln in subckt.splitlines():
-        tok = ln.split()
-        if not tok or tok[0][0].upper() not in "XM":
-            continue
-        w = next((t[2:] for t in tok[6:] if t.lower().startswith("w=")), None)
-        if len(tok) < 6 or w is None:
-            raise InputError(f"unparsed device line: {ln.strip()}")
-        try:
-            w_um = float(w[:-1]) * 1e-6 if w.lower().endswith("u") else float(w)
-        except ValueError:
-            raise InputError(f"unparsed device width: {ln.strip()}") from None
-        out[tok[0]] = f"{tok[5].replace('sky130_fd_pr__', '')} w={w_um:.3g}"
-    return out
-
-
 # ---------------------------------------------------------------- reports
 
 def cell_report(cm: CellMedian, out_dir: Path, command: str, source: str, limit_pct: float,
-                currents: dict, cell_leakage_power: float, impossible: list, breakdown: dict,
-                devices: dict) -> list[Path]:
+                currents: dict, cell_leakage_power: float, impossible: list, breakdown: dict) -> list[Path]:
     """Text table and PNG histogram of one cell's states against the kit: error, per-pin split,
     share of GIDL, dominant device, worst and least state, cell_leakage_power and the plain
     mean; then each impossible combination with its rule."""
@@ -144,23 +124,25 @@ def cell_report(cm: CellMedian, out_dir: Path, command: str, source: str, limit_
              f"{mean * 1e12:.4g} pW", "",
              "GIDL is the gate-induced drain and source leakage of all devices (BSIM4 igidl + igisl) as a "
              "share of the current drawn from VPWR and VPB. The dominant device carries the greatest current "
-             "of one mechanism (channel of an off device, GIDL, junction). Both come from the state's seeded "
-             "operating point; w is in um.", "",
+             "of one mechanism (channel of an off device, GIDL, junction). Both come from the state's confirmed "
+             "operating point, and the device names are those of the kit's layout as extracted; w is in um. A "
+             "state written from its settled transient has no solved operating point to break down.", "",
              "| state | kit when | leakage_power pW | kit pW | error % | I(VPWR) pA | I(VPB) pA | GIDL % "
              "| dominant device | its pA |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for e in sorted(cm.errors, key=lambda e: e.when):
         cur = currents[e.state_id]
         vp, vb = cur["VPWR"], cur["VPB"]
-        why = breakdown.get(e.state_id)
+        if e.state_id not in breakdown:
+            raise InputError(f"{cm.cell} {e.when}: no row in the state table")
+        why = breakdown[e.state_id]
         if why is None:
-            raise InputError(f"{cm.cell} {e.when}: no device breakdown in the state table")
-        dev, mech, amps = why["dominant"]
-        if dev not in devices:
-            raise InputError(f"{cm.cell} {e.when}: dominant device {dev} is not in the cell's netlist")
+            gidl, device, amps = "", "none (written from the settled transient)", ""
+        else:
+            dev, label, mech, current = why["dominant"]
+            gidl, device, amps = f"{100 * why['gidl'] / (vp + vb):.0f}", f"{dev} {label} {mech}", f"{current * 1e12:.4g}"
         lines.append(f"| `{e.when}` | `{e.kit_when}` | {e.written_w * 1e12:.4g} | {e.kit_w * 1e12:.4g} | "
-                     f"{100 * e.rel:+.1f} | {vp * 1e12:.4g} | {vb * 1e12:.4g} | "
-                     f"{100 * why['gidl'] / (vp + vb):.0f} | {dev} {devices[dev]} {mech} | {amps * 1e12:.4g} |")
+                     f"{100 * e.rel:+.1f} | {vp * 1e12:.4g} | {vb * 1e12:.4g} | {gidl} | {device} | {amps} |")
     if impossible:
         lines += ["", f"Impossible combinations ({len(impossible)}, not simulated):", "",
                   "| inputs | stored | rule |", "|---|---|---|"]

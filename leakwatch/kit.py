@@ -159,23 +159,12 @@ def subckt_text(kit: Kit, cell: str) -> str:
     return m.group(0) + "\n"
 
 
-def extract_netlist(kit: Kit, cell: str, dest_dir: Path) -> Path:
-    """Write the cell's subcircuit into build/ (never committed); atomic."""
-    dest_dir.mkdir(parents=True, exist_ok=True)
-    dest = dest_dir / f"{full_name(cell)}.spice"
-    text = subckt_text(kit, cell)
-    if not dest.exists() or dest.read_text() != text:
-        tmp = dest.with_suffix(".tmp")
-        tmp.write_text(text)
-        tmp.replace(dest)
-    return dest
-
-
 @dataclass
 class Subckt:
     name: str
     ports: list[str]
     devices: list[tuple[str, str, str, str, str, str]]   # (name, d, g, s, b, model)
+    params: dict = field(default_factory=dict)            # name -> {w, l, ad, ...} in um under scale 1e-6
 
     @property
     def internal_nodes(self) -> list[str]:
@@ -186,21 +175,53 @@ class Subckt:
                     nodes.append(n)
         return nodes
 
+    def labels(self) -> dict[str, str]:
+        """Device name -> `pfet_01v8_hvt w=0.42`."""
+        return {name: f"{model.replace('sky130_fd_pr__', '')} w={self.params[name]['w']:.3g}"
+                for name, *_nodes, model in self.devices}
+
+
+SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+                "t": 1e12}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", re.I)
+
+
+def spice_number(text: str) -> float | None:
+    """`650000u` (the kit's netlist) -> 0.65, `0.65` (Magic's) -> 0.65; None where it does not parse."""
+    m = SPICE_NUMBER.fullmatch(text)
+    if not m:
+        return None
+    return float(m.group(1)) * SPICE_SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
 
 def parse_subckt(text: str) -> Subckt:
+    """The cell's ports and transistors; capacitor lines are read past."""
     lines = [ln for ln in text.splitlines() if ln.strip() and not ln.startswith("*")]
     head = lines[0].split()
     if head[0].lower() != ".subckt":
         raise InputError("netlist does not start with .subckt")
-    devices = []
+    devices, params = [], {}
     for ln in lines[1:]:
         tok = ln.split()
         if tok[0].lower() == ".ends":
             break
+        if tok[0][0].upper() == "C" and len(tok) == 4:
+            continue
         if tok[0][0].upper() not in "XM" or len(tok) < 6:
             raise InputError(f"unparsed netlist line: {ln}")
+        values = {}
+        for kv in tok[6:]:
+            k, eq, v = kv.partition("=")
+            if not eq:
+                raise InputError(f"unparsed netlist line: {ln}")
+            values[k.lower()] = spice_number(v)
+            if values[k.lower()] is None:
+                raise InputError(f"unparsed device parameter {kv!r}: {ln}")
+        if "w" not in values or "l" not in values:
+            raise InputError(f"device without w or l: {ln}")
         devices.append((tok[0], tok[1], tok[2], tok[3], tok[4], tok[5]))
-    return Subckt(head[1], head[2:], devices)
+        params[tok[0]] = values
+    return Subckt(head[1], head[2:], devices, params)
 
 
 def cell_area(kit: Kit, cell: str) -> float:

@@ -1,17 +1,19 @@
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass, field
 
 from .errors import InputError, RunFailure
 
 THRESHOLDS = {
     "reached_fraction_of_vdd": 0.10,
-    "settled_node_volts": 1e-6,
-    "settled_current_relative": 1e-3,
-    "op_current_relative": 1e-3,
+    "settled_current_relative": 1e-3,   # a pg current's move over the last decade of the hold
+    "op_current_relative": 1e-3,        # transient against op, and the tightened op against the op
+    "approach_ratio": 0.5,              # distance to the op at t_hold over that at t_hold/10
+    "tightening": 10.0,                 # the second op divides reltol and vntol by this
     "floor_relative": 1e-3,
-    "floor_amps": 2e-16,
+    "floor_amps": 1e-15,
     "gmin_bound_relative": 1e-3,
 }
 HOLDS = (10.0, 100.0)       # first hold, and the one growth that the 100 ps ramps allow
@@ -19,6 +21,9 @@ PG_PINS = ("VPWR", "VPB", "VNB", "VGND")
 DEVICE_PARAMS = ("id", "igidl", "igisl", "ibd", "ibs")
 # channel current of an off device; gate-induced drain and source leakage; the two junctions
 MECHANISMS = {"channel": ("id",), "GIDL": ("igidl", "igisl"), "junction": ("ibd", "ibs")}
+# ngspice's notes when Newton did not converge from the seed and it solved from elsewhere
+FALLBACK_NOTE = re.compile(r"starting (dynamic |true )?gmin stepping|starting source stepping|"
+                           r"transient op started", re.I)
 
 
 class NotSettled(RunFailure):
@@ -61,14 +66,18 @@ class Transient:
     moves: dict             # pg pin -> change from t_hold/10 to t_hold
     inputs: dict            # input pin -> A at t_hold
     volts: dict             # node -> V at t_hold
-    node_moves: dict        # node -> change from t_hold/10 to t_hold
+
+    @property
+    def early(self) -> dict:
+        """pg pin -> A at t_hold/10."""
+        return {p: self.currents[p] - self.moves[p] for p in PG_PINS}
 
 
 def transient(fields: dict, nodes: list[str], pins: list[str], label: str) -> Transient:
     """A STATE line's fields; `nodes` in the order of its v<k> fields."""
     keys = ["hold", "tend", "t_early", "t_end"] + [f"i_{p.lower()}" for p in PG_PINS] + \
         [f"di_{p.lower()}" for p in PG_PINS] + [f"iin_{p.lower()}" for p in pins] + \
-        [f"{x}{k}" for k in range(len(nodes)) for x in ("v", "dv")]
+        [f"v{k}" for k in range(len(nodes))]
     _need(fields, keys, label)
     hold = fields["hold"]
     if not (math.isclose(fields["t_end"], hold, rel_tol=1e-6)
@@ -80,18 +89,18 @@ def transient(fields: dict, nodes: list[str], pins: list[str], label: str) -> Tr
         {p: fields[f"i_{p.lower()}"] for p in PG_PINS},
         {p: fields[f"di_{p.lower()}"] for p in PG_PINS},
         {p: fields[f"iin_{p.lower()}"] for p in pins},
-        {n: fields[f"v{k}"] for k, n in enumerate(nodes)},
-        {n: fields[f"dv{k}"] for k, n in enumerate(nodes)})
+        {n: fields[f"v{k}"] for k, n in enumerate(nodes)})
 
 
 @dataclass
 class OpPoint:
     currents: dict          # pg pin -> A
     outputs: dict           # output -> V
-    devices: dict           # (device, BSIM4 parameter) -> A
+    devices: dict           # (device, BSIM4 parameter) -> A; empty for the tightened op
 
 
 def op_point(fields: dict, outputs: list[str], devices, label: str) -> OpPoint:
+    """An OP line's fields; `devices` empty for a line that carries no device breakdown."""
     keys = [f"i_{p.lower()}" for p in PG_PINS] + [f"o{j}" for j in range(len(outputs))] + \
         [f"d{j}_{p}" for j in range(len(devices)) for p in DEVICE_PARAMS]
     _need(fields, keys, label)
@@ -100,10 +109,29 @@ def op_point(fields: dict, outputs: list[str], devices, label: str) -> OpPoint:
                    {(d[0], p): fields[f"d{j}_{p}"] for j, d in enumerate(devices) for p in DEVICE_PARAMS})
 
 
+@dataclass
+class OpRun:
+    """The seeded operating point of one state at one corner, at the options' tolerances and
+    with reltol and vntol tightened. `note` says why Newton did not solve one of them from
+    the seed (a fallback or an error in its log); such a value is never used."""
+    op: OpPoint | None
+    tight: OpPoint | None
+    note: str | None = None
+
+    @property
+    def solved(self) -> bool:
+        return self.note is None and self.op is not None and self.tight is not None
+
+
+def fallback_note(lines: list[str]) -> str | None:
+    """The first line of an op log that says ngspice left Newton from the seed."""
+    return next((ln.strip() for ln in lines if FALLBACK_NOTE.search(ln)), None)
+
+
 # ---------------------------------------------------------------- bounds
 
 def floor(currents: dict) -> float:
-    """The larger of 1e-3 of the state's largest pg current and 2e-16 A."""
+    """The larger of 1e-3 of the state's largest pg current and 1e-15 A."""
     return max(THRESHOLDS["floor_relative"] * max(abs(v) for v in currents.values()),
                THRESHOLDS["floor_amps"])
 
@@ -171,6 +199,9 @@ def dominant(entries: list[tuple[str, str, float]]) -> tuple[str, str, float]:
 
 # ---------------------------------------------------------------- the judgement
 
+WRITTEN_FROM = ("op", "transient")
+
+
 @dataclass
 class Measured:
     cell: str
@@ -179,8 +210,13 @@ class Measured:
     when: str
     vdd: float
     hold: float
-    currents: dict          # pg pin -> A at t_hold, signed into the cell
-    op_currents: dict
+    written_from: str       # "op": the confirmed op; "transient": the settled transient
+    currents: dict          # pg pin -> A as written, signed into the cell
+    tran_currents: dict     # at t_hold
+    tran_early: dict        # at t_hold/10
+    op_currents: dict | None    # the op at the options' tolerances, where Newton solved it
+    tight_currents: dict | None
+    op_note: str            # why no op was confirmed; empty when one was
     floor: float
     kcl_residual: float
     gmin_bound: float
@@ -196,15 +232,11 @@ class Measured:
         return self.vdd * self.supply_current
 
 
-def slope_problem(tran: Transient) -> str | None:
-    """The slope test over the last decade of the hold: a node that moved by 1 uV or more, or
-    a pg current that moved by more than 0.1 % (or the floor)."""
+def move_problem(tran: Transient) -> str | None:
+    """A pg current that moved by more than 0.1 % (or the floor) over the last decade of the hold."""
     bound = floor(tran.currents)
-    node, move = max(tran.node_moves.items(), key=lambda kv: (abs(kv[1]), kv[0]))
-    if abs(move) >= THRESHOLDS["settled_node_volts"]:
-        return f"node {node} moved {move:.3g} V between t_hold/10 and t_hold"
     for p in PG_PINS:
-        early = tran.currents[p] - tran.moves[p]
+        early = tran.early[p]
         if not agrees(tran.currents[p], early, THRESHOLDS["settled_current_relative"], bound):
             return f"I({p}) moved from {early:.4g} A to {tran.currents[p]:.4g} A between t_hold/10 and t_hold"
     return None
@@ -220,25 +252,41 @@ def input_problem(tran: Transient) -> str | None:
     return None
 
 
-def op_problem(tran: Transient, op: OpPoint, expected: dict, vdd: float) -> str | None:
-    """The seeded operating point against the transient: the same outputs, and every pg
-    current within 0.1 % (or the floor)."""
-    for out, volts in op.outputs.items():
-        if not reached_ok(expected[out], volts, vdd):
-            return f"the seeded operating point holds another state ({out.upper()}={volts:.3g} V)"
-    bound = floor(tran.currents)
+def approaches(tran: Transient, op: OpPoint, pin: str, bound: float) -> bool:
+    """At t_hold within 0.1 % (or the floor) of the op, or half as far from it as at t_hold/10."""
+    now, target = tran.currents[pin], op.currents[pin]
+    if agrees(target, now, THRESHOLDS["op_current_relative"], bound):
+        return True
+    return abs(now - target) <= THRESHOLDS["approach_ratio"] * abs(tran.early[pin] - target)
+
+
+def op_problem(tran: Transient, run: OpRun, expected: dict, vdd: float) -> str | None:
+    """A solved op that is not confirmed: another state, a tightened op that disagrees, or a
+    transient that does not approach it."""
+    op, tight = run.op, run.tight
+    for which, point in (("seeded", op), ("tightened", tight)):
+        for out, volts in point.outputs.items():
+            if not reached_ok(expected[out], volts, vdd):
+                return f"the {which} operating point holds another state ({out.upper()}={volts:.3g} V)"
+    bound = floor(op.currents)
     for p in PG_PINS:
-        if not agrees(tran.currents[p], op.currents[p], THRESHOLDS["op_current_relative"], bound):
-            return (f"I({p}) {tran.currents[p]:.4g} A at t_hold, {op.currents[p]:.4g} A in the seeded "
-                    "operating point")
+        if not agrees(op.currents[p], tight.currents[p], THRESHOLDS["op_current_relative"], bound):
+            return (f"the tightened operating point gives I({p}) {tight.currents[p]:.4g} A against "
+                    f"{op.currents[p]:.4g} A")
+    for p in PG_PINS:
+        if not approaches(tran, op, p, bound):
+            head = "op and transient disagree" if move_problem(tran) is None else "the transient does not approach the op"
+            return (f"{head}: I({p}) {tran.early[p]:.4g} A at t_hold/10 and {tran.currents[p]:.4g} A at "
+                    f"t_hold, {op.currents[p]:.4g} A in the seeded operating point")
     return None
 
 
-def evaluate(*, ids: tuple, vdd: float, tran: Transient | None, tran_errors: list,
-             op: OpPoint | None, op_errors: list, expected: dict, devices, port_volts: dict,
-             gmin: float) -> Measured:
+def evaluate(*, ids: tuple, vdd: float, tran: Transient | None, tran_errors: list, op: OpRun,
+             expected: dict, devices, port_volts: dict, gmin: float) -> Measured:
     """Judge one state; raises RunFailure, or NotSettled where only the settling tests failed.
-    `ids` is (cell, corner, state id, when); `expected` maps each output to its rail (0 or 1)."""
+    `ids` is (cell, corner, state id, when); `expected` maps each output to its rail (0 or 1).
+    The written value is the confirmed op where Newton solved both ops from the seed, and the
+    settled transient otherwise."""
     cell, corner, state, when = ids
     label = f"{cell} {when} at {corner}"
     if tran_errors:
@@ -250,24 +298,37 @@ def evaluate(*, ids: tuple, vdd: float, tran: Transient | None, tran_errors: lis
     for out, rail in expected.items():
         if not reached_ok(rail, tran.volts[out], vdd):
             raise RunFailure(f"state not reached: {label}: {out.upper()}={tran.volts[out]:.3g} V")
-    if op_errors:
-        raise RunFailure(f"ngspice failed in the seeded operating point: {label}: {op_errors[0]}")
-    if op is None:
-        raise RunFailure(f"ngspice failed in the seeded operating point: {label}: no OP line")
-    why = slope_problem(tran) or input_problem(tran) or op_problem(tran, op, expected, vdd)
+    why = input_problem(tran)
     if why:
         raise NotSettled(f"not settled: {label}: {why} (hold {tran.hold:g} s)")
-    ok, resid = kcl(tran.currents)
+    if op.solved:
+        why = op_problem(tran, op, expected, vdd)
+        if why:
+            raise NotSettled(f"not settled: {label}: {why} (hold {tran.hold:g} s)")
+        written, source = dict(op.op.currents), "op"
+    else:
+        if op.note is None:
+            raise RunFailure(f"ngspice failed in the seeded operating point: {label}: no OP line")
+        why = move_problem(tran)
+        if why:
+            raise NotSettled(f"not settled: {label}: {why}, and no op was solved from the seed "
+                             f"({op.note}) (hold {tran.hold:g} s)")
+        written, source = dict(tran.currents), "transient"
+    ok, resid = kcl(written)
     if not ok:
         raise RunFailure(f"KCL does not close: {label}: the pg currents sum to {resid:.3g} A, "
-                         f"above the floor {floor(tran.currents):.3g} A")
+                         f"above the floor {floor(written):.3g} A")
     volts = {**{k.lower(): v for k, v in port_volts.items()}, **tran.volts}
     bound = gmin_bound(gmin, devices, volts)
-    supply = abs(tran.currents["VPWR"] + tran.currents["VPB"])
+    supply = abs(written["VPWR"] + written["VPB"])
     if bound > THRESHOLDS["gmin_bound_relative"] * supply:
         raise RunFailure(f"gmin bound exceeded: {label}: gmin x sum|V| = {bound:.3g} A, "
                          f"more than 0.1 % of {supply:.3g} A")
-    entries = mechanisms(op, devices, volts, vdd)
-    return Measured(cell, corner, state, when, vdd, tran.hold, dict(tran.currents), dict(op.currents),
-                    floor(tran.currents), resid, bound,
-                    {"dominant": dominant(entries), "gidl": sum(a for _n, m, a in entries if m == "GIDL")})
+    extra = {}
+    if source == "op":
+        entries = mechanisms(op.op, devices, volts, vdd)
+        extra = {"dominant": dominant(entries), "gidl": sum(a for _n, m, a in entries if m == "GIDL")}
+    return Measured(cell, corner, state, when, vdd, tran.hold, source, written, dict(tran.currents),
+                    tran.early, dict(op.op.currents) if op.solved else None,
+                    dict(op.tight.currents) if op.solved else None, op.note or "",
+                    floor(written), resid, bound, extra)

@@ -44,7 +44,7 @@ def _chunks(items: list, size: int):
 def run_round(pool: spice.Pool, setups: list[spice.CellSetup], todo: dict, hold: float,
               options: str) -> dict:
     """Loop decks, then op decks, for todo = {(cell, corner name): (Corner, [State])}.
-    Returns {(cell, corner name, state id): (Transient | None, errors, OpPoint | None, errors)}."""
+    Returns {(cell, corner name, state id): (Transient | None, errors, OpRun)}."""
     by_cell = {s.cell: s for s in setups}
     plans = {(cell, s.id): sequences.plan(by_cell[cell].model, s)
              for (cell, _name), (_c, wanted) in todo.items() for s in wanted}
@@ -66,7 +66,7 @@ def run_round(pool: spice.Pool, setups: list[spice.CellSetup], todo: dict, hold:
         for b in chunk:
             label = f"{setup.cell} {b.state.when} at {b.corner.name}"
             errors = out.errors.get(b.tag, [])
-            fields = out.lines.get(b.tag)
+            fields = out.lines.get(("STATE", b.tag))
             if fields is None and not errors:
                 errors = ["the session printed no STATE line for it"]
             tran = measure.transient(fields, nodes, setup.model.inputs, label) if fields else None
@@ -74,7 +74,7 @@ def run_round(pool: spice.Pool, setups: list[spice.CellSetup], todo: dict, hold:
 
     # op decks: one per cell and section, one instance per state, seeded from the transient
     # of the state's first corner
-    ops = []
+    decks = []
     for setup in setups:
         for section in kitmod.SECTIONS:
             keys = [k for k in trans if k[0] == setup.cell and k[1].process == section and trans[k][0]]
@@ -87,23 +87,57 @@ def run_round(pool: spice.Pool, setups: list[spice.CellSetup], todo: dict, hold:
                     seeds[state.id] = spice.Seed(state, {n: v / corner.vdd for n, v in tran.volts.items()})
                 if corner not in corners:
                     corners.append(corner)
-            ops.append((setup, section, list(seeds.values()), corners))
-    op_outputs = pool.run([spice.Session(setup.cell, section, "OP",
-                                         spice.op_deck(setup, section, seeds, corners, options), setup.spinit,
-                                         [f"{c.name}.{s.state.id}" for c in corners for s in seeds])
-                           for setup, section, seeds, corners in ops])
-    op_lines: dict = {}         # (cell, "<corner>.<state>") -> fields
-    op_errors: dict = {}        # (cell, corner name) -> ngspice error lines of that point
-    for (setup, _section, _seeds, _corners), out in zip(ops, op_outputs):
-        op_lines.update({(setup.cell, key): fields for key, fields in out.lines.items()})
-        op_errors.update({(setup.cell, corner): errors for corner, errors in out.errors.items()})
+            decks.append((setup, section, list(seeds.values()), corners))
+    ops = _op_runs(pool, decks, options)
+
+    # A fallback or an error at a point voids every instance solved there, so each runs again
+    # in a deck of its own (R44).
+    alone = []
+    for setup, section, seeds, corners in decks:
+        if len(seeds) == 1:
+            continue
+        for seed in seeds:
+            voided = [c for c in corners if ops[(setup.cell, c.name, seed.state.id)].note is not None]
+            if voided:
+                alone.append((setup, section, [seed], voided))
+    ops.update(_op_runs(pool, alone, options))
+
+    return {(cell, corner.name, state.id): (tran, errors, ops.get((cell, corner.name, state.id),
+                                                                  measure.OpRun(None, None)))
+            for (cell, corner, state), (tran, errors) in trans.items()}
+
+
+def _op_runs(pool: spice.Pool, decks: list, options: str) -> dict:
+    """Run op decks [(setup, section, seeds, corners)]; {(cell, corner name, state id): OpRun}."""
+    outputs = pool.run([spice.Session(setup.cell, section, "OP",
+                                      spice.op_deck(setup, section, seeds, corners, options), setup.spinit,
+                                      [f"{c.name}.{s.state.id}" for c in corners for s in seeds])
+                        for setup, section, seeds, corners in decks])
     found = {}
-    for (cell, corner, state), (tran, errors) in trans.items():
-        setup = by_cell[cell]
-        fields = op_lines.get((cell, f"{corner.name}.{state.id}"))
-        label = f"{cell} {state.when} at {corner.name}"
-        op = measure.op_point(fields, setup.outputs, setup.subckt.devices, label) if fields else None
-        found[(cell, corner.name, state.id)] = (tran, errors, op, list(op_errors.get((cell, corner.name), [])))
+    for (setup, _section, seeds, corners), out in zip(decks, outputs):
+        found.update(read_ops(setup, out, [s.state for s in seeds], corners))
+    return found
+
+
+def read_ops(setup: spice.CellSetup, out: spice.SessionOutput, wanted: list, corners: list) -> dict:
+    """{(cell, corner name, state id): OpRun} of one op deck's output. A point whose log holds a
+    fallback note or an error gives that note to each of its instances."""
+    found = {}
+    for c in corners:
+        note = None
+        for marker, which in ((c.name, "op"), (f"{c.name} tight", "tightened op")):
+            lines = out.notes.get(marker, []) + out.errors.get(marker, [])
+            if lines and note is None:
+                note = f"{which}: {lines[0].strip()}"
+        for state in wanted:
+            key = f"{c.name}.{state.id}"
+            label = f"{setup.cell} {state.when} at {c.name}"
+            op = out.lines.get(("OP", key))
+            tight = out.lines.get(("TIGHT", key))
+            found[(setup.cell, c.name, state.id)] = measure.OpRun(
+                measure.op_point(op, setup.outputs, setup.subckt.devices, label) if op else None,
+                measure.op_point(tight, setup.outputs, [], label) if tight else None,
+                note)
     return found
 
 
@@ -124,7 +158,7 @@ def characterize(pool: spice.Pool, setups: list[spice.CellSetup], corners: list[
     for k, hold in enumerate(holds):
         found = run_round(pool, setups, todo, hold, options)
         again = {}
-        for (cell, cname, sid), (tran, errors, op, op_errors) in found.items():
+        for (cell, cname, sid), (tran, errors, op) in found.items():
             run = runs[(cell, cname)]
             corner, wanted = todo[(cell, cname)]
             state = next(s for s in wanted if s.id == sid)
@@ -132,7 +166,7 @@ def characterize(pool: spice.Pool, setups: list[spice.CellSetup], corners: list[
             try:
                 run.measured[sid] = measure.evaluate(
                     ids=(cell, cname, sid, state.when),
-                    vdd=corner.vdd, tran=tran, tran_errors=errors, op=op, op_errors=op_errors,
+                    vdd=corner.vdd, tran=tran, tran_errors=errors, op=op,
                     expected=expected_outputs(setup.model, state), devices=setup.subckt.devices,
                     port_volts=port_volts(state, corner.vdd), gmin=gmin)
             except measure.NotSettled as exc:
@@ -149,17 +183,28 @@ def characterize(pool: spice.Pool, setups: list[spice.CellSetup], corners: list[
 
 
 # ---------------------------------------------------------------- the state table
-# One row a state: the pg currents at t_hold, the floor, the largest difference of a pg current
-# between the transient and the seeded operating point, the KCL residual, the gmin bound and
-# the dominant device.
+# One row a state: which value was written (the confirmed op or the settled transient) and its
+# pg currents, the transient's currents at t_hold and t_hold/10 beside the op's, the largest
+# difference of the tightened op, why no op was confirmed, the floor, the KCL residual, the
+# gmin bound and the dominant device of the op.
 
-TABLE_FIELDS = ["cell", "corner", "state", "when", "hold_s", "I_VPWR_A", "I_VPB_A", "I_VNB_A", "I_VGND_A",
-                "power_W", "floor_A", "op_difference_A", "kcl_residual_A", "gmin_bound_A", "GIDL_A",
-                "dominant_device", "dominant_mechanism", "dominant_A", "failure"]
+def _pins(prefix: str) -> list[str]:
+    return [f"{prefix}_{p}_A" for p in measure.PG_PINS]
 
 
-def write_table(run: CellRun, path: Path):
-    """One cell's states at one corner (CSV), written whole to a temporary name and renamed."""
+TABLE_FIELDS = (["cell", "corner", "state", "when", "hold_s", "written_from"] + _pins("I") +
+                ["power_W"] + _pins("tran") + _pins("tran10") + _pins("op") +
+                ["tight_difference_A", "op_note", "floor_A", "kcl_residual_A", "gmin_bound_A", "GIDL_A",
+                 "dominant_device", "dominant_model", "dominant_mechanism", "dominant_A", "failure"])
+
+
+def _amps(currents: dict | None) -> list[str]:
+    return [f"{currents[p]:.6g}" if currents else "" for p in measure.PG_PINS]
+
+
+def write_table(run: CellRun, path: Path, labels: dict):
+    """One cell's states at one corner (CSV), written whole to a temporary name and renamed.
+    `labels` maps each device of the netlist to its model and width."""
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".tmp")
     with open(tmp, "w", newline="") as f:
@@ -171,11 +216,15 @@ def write_table(run: CellRun, path: Path):
                 w.writerow([run.cell, run.corner, s.id, s.when] + [""] * (len(TABLE_FIELDS) - 5)
                            + [run.failures.get(s.id, "not run")])
                 continue
-            c = m.currents
-            dev, mech, amps = m.extra["dominant"]
-            op_difference = max(abs(m.op_currents[p] - c[p]) for p in measure.PG_PINS)
-            w.writerow([run.cell, run.corner, s.id, s.when, f"{m.hold:g}", f"{c['VPWR']:.6g}", f"{c['VPB']:.6g}",
-                        f"{c['VNB']:.6g}", f"{c['VGND']:.6g}", f"{m.power_w:.6g}", f"{m.floor:.3g}",
-                        f"{op_difference:.3g}", f"{m.kcl_residual:.3g}", f"{m.gmin_bound:.3g}", f"{m.extra['gidl']:.6g}", dev, mech,
-                        f"{amps:.6g}", ""])
+            tight = ""
+            if m.op_currents:
+                tight = f"{max(abs(m.tight_currents[p] - m.op_currents[p]) for p in measure.PG_PINS):.3g}"
+            breakdown = ["", "", "", "", ""]
+            if "dominant" in m.extra:
+                dev, mech, amps = m.extra["dominant"]
+                breakdown = [f"{m.extra['gidl']:.6g}", dev, labels[dev], mech, f"{amps:.6g}"]
+            w.writerow([run.cell, run.corner, s.id, s.when, f"{m.hold:g}", m.written_from] + _amps(m.currents) +
+                       [f"{m.power_w:.6g}"] + _amps(m.tran_currents) + _amps(m.tran_early) + _amps(m.op_currents) +
+                       [tight, m.op_note, f"{m.floor:.3g}", f"{m.kcl_residual:.3g}", f"{m.gmin_bound:.3g}"] +
+                       breakdown + [""])
     tmp.replace(path)

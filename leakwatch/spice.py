@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit as kitmod
-from . import measure, sequences
+from . import extract, measure, sequences
 from .cellmodel import CellModel
 from .errors import CouldNotRun, InputError
 from .states import State
@@ -82,14 +82,24 @@ class CellSetup:
         return [p.lower() for p in self.subckt.ports]
 
 
+def setup_cells(kit: kitmod.Kit, models: list[CellModel], build: Path) -> list[CellSetup]:
+    """Extract every cell's layout in one Magic run into build/netlists/, checked against the
+    kit's netlist, and read each back."""
+    netlists = extract.extract_cells(kit, [m.name for m in models], build.resolve() / "netlists")
+    setups = []
+    for model in models:
+        netlist = netlists[kitmod.short_name(model.name)]
+        sub = kitmod.parse_subckt(netlist.read_text())
+        missing = [p for p in model.inputs + [p.name for p in model.outputs] if p.upper() not in
+                   {q.upper() for q in sub.ports}]
+        if missing:
+            raise InputError(f"{model.name}: netlist has no port for {', '.join(missing)}")
+        setups.append(CellSetup(model, netlist, sub, kit.models, kit.spinit))
+    return setups
+
+
 def setup_cell(kit: kitmod.Kit, model: CellModel, build: Path) -> CellSetup:
-    netlist = kitmod.extract_netlist(kit, model.name, build.resolve() / "netlists")
-    sub = kitmod.parse_subckt(netlist.read_text())
-    missing = [p for p in model.inputs + [p.name for p in model.outputs] if p.upper() not in
-               {q.upper() for q in sub.ports}]
-    if missing:
-        raise InputError(f"{model.name}: netlist has no port for {', '.join(missing)}")
-    return CellSetup(model, netlist, sub, kit.models, kit.spinit)
+    return setup_cells(kit, [model], build)[0]
 
 
 @dataclass(frozen=True)
@@ -143,8 +153,7 @@ def loop_deck(setup: CellSetup, section: str, blocks: list[Block], options: str)
             fields.append(f"iin_{pin.lower()}=$f_iin_{pin.lower()}")
         for k, n in enumerate(nodes):
             lets += _grab(f"v{k}", f"v({n})[{last}]")
-            lets += _grab(f"dv{k}", f"v({n})[{last}] - v({n})[{early}]")
-            fields += [f"v{k}=$f_v{k}", f"dv{k}=$f_dv{k}"]
+            fields.append(f"v{k}=$f_v{k}")
         frags.append(render(block_tpl, {
             "tag": b.tag, "when": b.state.when, "cell": setup.cell, "corner": b.corner.name,
             "state": b.state.id, "temp": num(b.corner.temp), "vdd": num(b.corner.vdd),
@@ -173,6 +182,8 @@ class Seed:
 
 def op_deck(setup: CellSetup, section: str, seeds: list[Seed], corners: list[kitmod.Corner],
             options: str) -> str:
+    """One instance per seed, solved at each corner twice: at the options' tolerances (OP lines,
+    with the device breakdown) and with reltol and vntol tightened (TIGHT lines)."""
     inst, points = [], []
     names = loop_nodes(setup)
     for k, seed in enumerate(seeds):
@@ -192,27 +203,34 @@ def op_deck(setup: CellSetup, section: str, seeds: list[Seed], corners: list[kit
             sets.append(f"v({where})={{{seed.shares[n]:.9g}*vdd}}")
         inst.append(".nodeset " + " ".join(sets))
         inst.append("")
+    reltol, vntol = option_value("reltol", options), option_value("vntol", options)
+    tighter = measure.THRESHOLDS["tightening"]
     point_tpl = (DECKS / "op_point.sp").read_text()
     for c in corners:
         if c.process != section:
             raise ValueError(f"corner {c.name} is not of section {section}")
-        lets = []
+        lets, tight = [], []
         for k, seed in enumerate(seeds):
             tag = f"s{k}"
-            fields = []
+            base, fields = [], []
             for src in PG_SOURCES:
-                lets += _grab(f"i_{src}", f"-i(v{src}_{tag})")
+                base += _grab(f"i_{src}", f"-i(v{src}_{tag})")
                 fields.append(f"i_{src}=$f_i_{src}")
             for j, out in enumerate(setup.outputs):
-                lets += _grab(f"o{j}", f"v({out}_{tag})")
+                base += _grab(f"o{j}", f"v({out}_{tag})")
                 fields.append(f"o{j}=$f_o{j}")
+            tight += base + [f"echo TIGHT {setup.cell} {c.name} {seed.state.id} " + " ".join(fields)]
+            breakdown = []
             for j, (name, _d, _g, _s, _b, model) in enumerate(setup.subckt.devices):
                 for p in measure.DEVICE_PARAMS:
-                    lets += _grab(f"d{j}_{p}", f"{device_path(name, model, 'x' + tag)}[{p}]")
+                    breakdown += _grab(f"d{j}_{p}", f"{device_path(name, model, 'x' + tag)}[{p}]")
                     fields.append(f"d{j}_{p}=$f_d{j}_{p}")
-            lets.append(f"echo OP {setup.cell} {c.name} {seed.state.id} " + " ".join(fields))
-        points.append(render(point_tpl, {"corner": c.name, "vdd": num(c.vdd), "temp": num(c.temp),
-                                         "lets": "\n".join(lets)}))
+            lets += base + breakdown + [f"echo OP {setup.cell} {c.name} {seed.state.id} " + " ".join(fields)]
+        points.append(render(point_tpl, {
+            "corner": c.name, "vdd": num(c.vdd), "temp": num(c.temp),
+            "reltol": num(reltol), "vntol": num(vntol),
+            "reltol_tight": num(reltol / tighter), "vntol_tight": num(vntol / tighter),
+            "lets": "\n".join(lets), "lets_tight": "\n".join(tight)}))
     return render((DECKS / "op_check.sp").read_text(), {
         "cell": setup.cell, "section": section, "models": setup.models, "netlist": setup.netlist,
         "options": options, "vdd": num(corners[0].vdd), "instances": "\n".join(inst),
@@ -223,30 +241,35 @@ def op_deck(setup: CellSetup, section: str, seeds: list[Seed], corners: list[kit
 
 @dataclass
 class SessionOutput:
-    lines: dict             # block tag -> the fields of its result line
-    errors: dict            # block tag (None outside every block) -> ngspice error lines
+    lines: dict             # (kind, "<corner>.<state>") -> the fields of its result line
+    errors: dict            # block marker (None outside every block) -> ngspice error lines
+    notes: dict             # block marker -> ngspice's notes of a fallback from Newton
     ended: bool
 
 
-_ERR = re.compile(r"(error|timestep too small|singular matrix|aborted|no convergence|"
-                  r"gmin stepping failed|source stepping failed|not available)", re.I)
+_ERR = re.compile(r"(error|timestep too small|singular matrix|aborted|no convergence|not available)", re.I)
 
 
-def parse_output(text: str, cell: str, kind: str) -> SessionOutput:
-    """Split a session's output at its BEGIN markers. `kind` is STATE for the loop deck and OP
-    for the op deck, whose blocks hold one line per instance, keyed `<corner>.<state>`. A
-    result line counts only once the next marker follows it, so a session killed inside a
-    line leaves nothing half read."""
-    out = SessionOutput({}, {}, False)
+def parse_output(text: str, cell: str, kinds: tuple[str, ...]) -> SessionOutput:
+    """Split a session's output at its BEGIN markers. `kinds` are the result lines it prints:
+    STATE for the loop deck, OP and TIGHT for the op deck, whose blocks hold one line per
+    instance. A result line counts only once the next marker follows it, so a session killed
+    inside a line leaves nothing half read. The lines of a block that printed an error are not
+    read: the error is that block's result."""
+    out = SessionOutput({}, {}, {}, False)
     current = None
     held: list[str] = []
 
     def commit():
+        if current in out.errors:
+            held.clear()
+            return
         for line in held:
+            kind = line.split(None, 1)[0]
             f = measure.parse_line(line, kind, cell)
-            key = f"{f['corner']}.{f['state']}"
+            key = (kind, f"{f['corner']}.{f['state']}")
             if key in out.lines:
-                raise InputError(f"unparsed ngspice output: {kind} line for {key} twice")
+                raise InputError(f"unparsed ngspice output: {kind} line for {key[1]} twice")
             out.lines[key] = f
         held.clear()
 
@@ -260,12 +283,14 @@ def parse_output(text: str, cell: str, kind: str) -> SessionOutput:
             else:
                 current = line.split(None, 1)[1]
             continue
-        if line.startswith(kind + " "):
+        if line.partition(" ")[0] in kinds:
             if current is None:
-                raise InputError(f"unparsed ngspice output: {kind} line outside a block: {line[:80]}")
+                raise InputError(f"unparsed ngspice output: result line outside a block: {line[:80]}")
             held.append(line)
             continue
-        if _ERR.search(line):
+        if measure.FALLBACK_NOTE.search(line):
+            out.notes.setdefault(current, []).append(line)
+        elif _ERR.search(line):
             out.errors.setdefault(current, []).append(line)
     return out
 
@@ -311,10 +336,14 @@ def _job(deck_text: str, spinit: str) -> str:
 class Session:
     cell: str
     section: str
-    kind: str               # STATE or OP
+    kind: str               # STATE (loop deck) or OP (op deck)
     deck: str
     spinit: Path
     expected: list          # keys (<corner>.<state>) of the result lines it must print
+
+    @property
+    def kinds(self) -> tuple[str, ...]:
+        return ("STATE",) if self.kind == "STATE" else ("OP", "TIGHT")
 
 
 class Pool:
@@ -341,12 +370,12 @@ class Pool:
             for fut in cf.as_completed(futures):
                 i = futures[fut]
                 s = sessions[i]
-                out = parse_output(fut.result(), s.cell, s.kind)
+                out = parse_output(fut.result(), s.cell, s.kinds)
                 if out.errors.get(None):
                     raise CouldNotRun(f"ngspice session of {s.cell} ({s.section}, {s.kind} deck) printed an "
                                       f"error outside its blocks: {out.errors[None][0]}")
                 if not out.ended:
-                    unfinished = [k for k in s.expected if k not in out.lines]
+                    unfinished = [k for k in s.expected if (s.kind, k) not in out.lines]
                     raise CouldNotRun(f"ngspice session of {s.cell} ({s.section}, {s.kind} deck) ended "
                                       f"without its END line, {len(unfinished)} of {len(s.expected)} results "
                                       "unfinished")

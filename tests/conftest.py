@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from leakwatch import cellmodel, cli, kit, states
+from leakwatch import cellmodel, cli, kit, spice, states
 
 FIXTURES = Path(__file__).parent / "fixtures"
 CASES = Path(__file__).parent / "cases"
@@ -30,6 +30,13 @@ def models(shipped_tt):
 def enumerated(models):
     """cell -> (reachable, impossible)."""
     return {name: states.enumerate_states(m) for name, m in models.items()}
+
+
+@pytest.fixture(scope="session")
+def setups(sky130, models, tmp_path_factory):
+    """cell -> CellSetup on the kit's layout of all eight cells, extracted once."""
+    build = tmp_path_factory.mktemp("setups")
+    return {s.cell: s for s in spice.setup_cells(sky130, [models[c] for c in CELLS], build)}
 
 
 @pytest.fixture(scope="session")

@@ -151,23 +151,26 @@ def test_report_lists_each_impossible_state_with_its_rule(enumerated, tmp_path):
     r, imp = enumerated["dfbbp_1"]
     errors = [compare.StateError(s.id, s.when, s.when, (2 + k) * 1e-12, 2e-12) for k, s in enumerate(r)]
     cur = {s.id: {"VPWR": 1e-13, "VPB": 1e-12, "VNB": -5e-13, "VGND": -6e-13} for s in r}
-    why = {s.id: {"gidl": 9e-13, "dominant": ("X1", "GIDL", 8e-13)} for s in r}
+    why = {s.id: {"gidl": 9e-13, "dominant": ("X1", "pfet_01v8_hvt w=0.42", "GIDL", 8e-13)} for s in r}
+    why[r[0].id] = None                                     # written from its settled transient
     txt, _png = compare.cell_report(compare.CellMedian("dfbbp_1", errors), tmp_path, "test", "test", 25.0, cur, 1e-12,
-                                    imp, why, {"X1": "pfet_01v8_hvt w=0.42"})
+                                    imp, why)
     text = txt.read_text()
     assert "Impossible combinations (12, not simulated)" in text
     assert text.count("| asserted clear forces IQ=0 |") == 4          # RESET_B low, SET_B high, Q=1
     assert text.count("| asserted preset forces IQ=1 |") == 4         # SET_B low, RESET_B high, Q=0
     assert text.count("| clear and preset both asserted force IQ=1 (clear_preset_var1) |") == 4
+    assert text.count("| X1 pfet_01v8_hvt w=0.42 GIDL | 0.8 |") == len(r) - 1
+    assert text.count("none (written from the settled transient)") == 1
 
 
-def test_device_labels_read_model_and_width(sky130):
-    from leakwatch import compare
-    labels = compare.device_labels(kit.subckt_text(sky130, "inv_1"))
-    assert labels == {"X0": "nfet_01v8 w=0.65", "X1": "pfet_01v8_hvt w=1"}
+def test_device_labels_read_model_and_width(setups, sky130):
+    # the kit's netlist writes w=650000u, the extraction w=0.65; both read in um
+    assert setups["inv_1"].subckt.labels() == {"X0": "nfet_01v8 w=0.65", "X1": "pfet_01v8_hvt w=1"}
+    kit_labels = kit.parse_subckt(kit.subckt_text(sky130, "inv_1")).labels()
+    assert sorted(kit_labels.values()) == ["nfet_01v8 w=0.65", "pfet_01v8_hvt w=1"]
 
 
 def test_device_labels_garbled_width_fails():
-    from leakwatch import compare
-    with pytest.raises(InputError, match="width"):
-        compare.device_labels(".subckt c A Y\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06q l=150000u\n.ends\n")
+    with pytest.raises(InputError, match="1e\\+06q"):
+        kit.parse_subckt(".subckt c A Y\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06q l=150000u\n.ends\n")

@@ -1,11 +1,12 @@
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from leakwatch import measure, results, spice
+from leakwatch import kit, measure, results, spice
 from leakwatch.errors import InputError, RunFailure
 from leakwatch.measure import THRESHOLDS, NotSettled
 
@@ -66,38 +67,51 @@ def test_line_of_another_cell():
 
 I_VPWR, I_VPB = 1.0e-12, 4.0e-12
 SUPPLY = I_VPWR + I_VPB
+FLOOR = 1e-3 * SUPPLY
+CURRENTS = {"VPWR": I_VPWR, "VPB": I_VPB, "VNB": 0.0, "VGND": -SUPPLY}
 DEVICES = [("XM1", "q", "a", "VGND", "VNB", "sky130_fd_pr__nfet_01v8")]
 PORTS = {"VPWR": VDD, "VPB": VDD, "VGND": 0.0, "VNB": 0.0, "D": 0.0}
 
 
 def tran(**change) -> measure.Transient:
-    t = measure.Transient(10.0, 10.0, {"VPWR": I_VPWR, "VPB": I_VPB, "VNB": 0.0, "VGND": -SUPPLY},
-                          {p: 0.0 for p in measure.PG_PINS}, {"D": 0.0}, {"q": VDD, "a": 0.5},
-                          {"q": 0.0, "a": 0.0})
+    t = measure.Transient(10.0, 10.0, dict(CURRENTS), {p: 0.0 for p in measure.PG_PINS}, {"D": 0.0},
+                          {"q": VDD, "a": 0.5})
     for k, v in change.items():
         setattr(t, k, v)
     return t
 
 
-def op(**change) -> measure.OpPoint:
-    o = measure.OpPoint({"VPWR": I_VPWR, "VPB": I_VPB, "VNB": 0.0, "VGND": -SUPPLY}, {"q": VDD},
-                        {("XM1", p): 0.0 for p in measure.DEVICE_PARAMS})
+def point(**change) -> measure.OpPoint:
+    o = measure.OpPoint(dict(CURRENTS), {"q": VDD}, {("XM1", p): 0.0 for p in measure.DEVICE_PARAMS})
     o.devices.update({("XM1", "id"): 2e-12, ("XM1", "igidl"): 1e-12, ("XM1", "ibd"): -1e-15})
     for k, v in change.items():
         setattr(o, k, v)
     return o
 
 
+def op(note=None, **change) -> measure.OpRun:
+    """Both ops solved from the seed and equal, unless changed (op=..., tight=...)."""
+    run = measure.OpRun(point(), point(devices={}), note)
+    for k, v in change.items():
+        setattr(run, k, v)
+    return run
+
+
 def judge(t=None, o=None, gmin=1e-18, expected=None):
     return measure.evaluate(ids=("dlxtn_2", "tt_025C_1v80", "s01_1", "!D&GATE_N&Q"), vdd=VDD,
-                            tran=t or tran(), tran_errors=[], op=o or op(), op_errors=[],
+                            tran=t or tran(), tran_errors=[], op=o or op(),
                             expected=expected or {"q": 1}, devices=DEVICES, port_volts=PORTS, gmin=gmin)
+
+
+def shifted(pin: str, amps: float) -> dict:
+    return {**CURRENTS, pin: CURRENTS[pin] + amps}
 
 
 def test_good_state():
     m = judge()
+    assert m.written_from == "op" and m.op_note == ""
     assert m.power_w == pytest.approx(VDD * SUPPLY)
-    assert m.floor == pytest.approx(1e-3 * SUPPLY)
+    assert m.floor == pytest.approx(FLOOR)
     assert m.gmin_bound == pytest.approx(1e-18 * VDD)
     assert m.extra["dominant"] == ("XM1", "channel", 2e-12)      # gate a at 0.5 V: off
 
@@ -107,7 +121,7 @@ def test_good_state():
                                              (0, 0.1 * VDD - EPS, True), (0, 0.1 * VDD + EPS, False)])
 def test_reached_just_past_ten_percent(rail, volts, ok):
     t = tran(volts={"q": volts, "a": 0.5})
-    o = op(outputs={"q": rail * VDD})
+    o = op(op=point(outputs={"q": rail * VDD}), tight=point(outputs={"q": rail * VDD}, devices={}))
     if ok:
         judge(t, o, expected={"q": rail})
     else:
@@ -116,37 +130,128 @@ def test_reached_just_past_ten_percent(rail, volts, ok):
         assert not isinstance(exc.value, NotSettled)
 
 
-# the slope test
-@pytest.mark.parametrize("move", [1e-6 * 0.99, -1e-6 * 0.99])
-def test_node_move_just_below(move):
-    assert measure.slope_problem(tran(node_moves={"q": 0.0, "a": move})) is None
+# the confirmed op: the transient approaches it
+def test_written_value_is_the_op_where_the_transient_approaches_it():
+    # the transient reads 1 % high at t_hold, 4 % at t_hold/10: a third of the way, so it approaches
+    t = tran(currents=shifted("VPB", 0.01 * I_VPB), moves={**{p: 0.0 for p in CURRENTS}, "VPB": -0.03 * I_VPB})
+    m = judge(t)
+    assert m.written_from == "op"
+    assert m.currents == CURRENTS
+    assert m.tran_currents["VPB"] == pytest.approx(1.01 * I_VPB)
+    assert m.tran_early["VPB"] == pytest.approx(1.04 * I_VPB)
 
 
-@pytest.mark.parametrize("move", [1e-6 * 1.01, -1e-6 * 1.01])
-def test_node_move_just_past(move):
-    with pytest.raises(NotSettled, match="node a moved"):
-        judge(tran(node_moves={"q": 0.0, "a": move}))
+@pytest.mark.parametrize("ratio, ok", [(0.49, True), (0.51, False)])
+def test_approach_ratio_just_past_a_half(ratio, ok):
+    # 2 % away at t_hold, 2 % / ratio at t_hold/10, on each side of the op
+    for sign in (1, -1):
+        now = sign * 0.02 * I_VPB
+        early = now / ratio
+        t = tran(currents=shifted("VPB", now), moves={**{p: 0.0 for p in CURRENTS}, "VPB": now - early})
+        if ok:
+            assert judge(t).written_from == "op"
+        else:
+            with pytest.raises(NotSettled, match=r"does not approach the op: I\(VPB\)"):
+                judge(t)
 
 
-@pytest.mark.parametrize("moves, worst", [((2e-6, 3e-6), "a"), ((3e-6, 2e-6), "q"),
-                                          ((-3e-6, 2e-6), "q"), ((2e-6, -3e-6), "a")])
-def test_slope_names_the_node_that_moved_most(moves, worst):
-    why = measure.slope_problem(tran(node_moves={"q": moves[0], "a": moves[1]}))
-    assert why.startswith(f"node {worst} moved")
+def test_transient_that_stalls_fails():
+    # 2 % above the op at t_hold/10 and at t_hold: settled elsewhere
+    with pytest.raises(NotSettled, match=r"op and transient disagree: I\(VPB\)"):
+        judge(tran(currents=shifted("VPB", 0.02 * I_VPB)))
 
 
-def test_current_move_just_past_a_tenth_of_a_percent():
-    # VGND is the largest current: its bound is 0.1 % of itself, which is also the floor
+def test_transient_that_moves_away_fails():
+    t = tran(currents=shifted("VPB", 0.03 * I_VPB), moves={**{p: 0.0 for p in CURRENTS}, "VPB": 0.02 * I_VPB})
+    with pytest.raises(NotSettled, match=r"does not approach the op: I\(VPB\)"):
+        judge(t)
+
+
+@pytest.mark.parametrize("pin", ["VPB", "VGND"])
+def test_op_agreement_just_past_a_tenth_of_a_percent(pin):
+    # the bound is the larger of 0.1 % of the pin and the floor (0.1 % of the largest pin)
     for factor, bad in ((0.99, False), (1.01, True)):
-        t = tran(moves={"VPWR": 0.0, "VPB": 0.0, "VNB": 0.0, "VGND": factor * 1e-3 * SUPPLY})
-        assert (measure.slope_problem(t) is not None) is bad
+        t = tran(currents=shifted(pin, factor * FLOOR))
+        assert (measure.op_problem(t, op(), {"q": 1}, VDD) is not None) is bad
+
+
+def test_idle_pin_reading_round_off_of_opposite_signs_passes():
+    # R23: VNB of a fA state reads +6.9e-18 A at t_hold and -4.2e-17 A in the operating point
+    small = {"VPWR": 3.26e-14, "VPB": 0.0, "VNB": 6.9e-18, "VGND": -3.26e-14 - 6.9e-18}
+    at_op = {**small, "VNB": -4.2e-17, "VGND": -3.26e-14 + 4.2e-17}
+    o = op(op=point(currents=at_op), tight=point(currents=at_op, devices={}))
+    assert measure.op_problem(tran(currents=small), o, {"q": 1}, VDD) is None
+
+
+def test_idle_pin_just_past_the_floor_fails():
+    small = {"VPWR": 3.26e-14, "VPB": 0.0, "VNB": 6.9e-18, "VGND": -3.26e-14 - 6.9e-18}
+    at_op = {**small, "VNB": 6.9e-18 - 1.01e-15}
+    o = op(op=point(currents=at_op), tight=point(currents=at_op, devices={}))
+    assert "I(VNB)" in measure.op_problem(tran(currents=small), o, {"q": 1}, VDD)
+
+
+# the tightened op
+@pytest.mark.parametrize("factor, ok", [(0.99, True), (1.01, False)])
+def test_tightened_op_just_past_a_tenth_of_a_percent(factor, ok):
+    for sign in (1, -1):
+        o = op(tight=point(currents=shifted("VPB", sign * factor * FLOOR), devices={}))
+        if ok:
+            assert judge(o=o).written_from == "op"
+        else:
+            with pytest.raises(NotSettled, match=r"tightened operating point gives I\(VPB\)"):
+                judge(o=o)
+
+
+def test_op_holding_another_state_is_not_settled():
+    with pytest.raises(NotSettled, match="seeded operating point holds another state"):
+        judge(o=op(op=point(outputs={"q": 0.0})))
+    with pytest.raises(NotSettled, match="tightened operating point holds another state"):
+        judge(o=op(tight=point(outputs={"q": 0.0}, devices={})))
+
+
+# no op solved from the seed: the settled transient
+def test_fallback_writes_the_settled_transient_and_says_so():
+    t = tran(currents={**shifted("VPB", 0.05 * I_VPB), "VGND": -SUPPLY - 0.05 * I_VPB})
+    m = judge(t, op(note="op: Note: Transient op started"))
+    assert m.written_from == "transient"
+    assert m.currents["VPB"] == pytest.approx(1.05 * I_VPB)
+    assert m.op_note == "op: Note: Transient op started"
+    assert m.op_currents is None and "dominant" not in m.extra
+
+
+@pytest.mark.parametrize("factor, ok", [(0.99, True), (1.01, False)])
+def test_settled_transient_move_just_past_a_tenth_of_a_percent(factor, ok):
+    # VGND is the largest current: its bound is 0.1 % of itself, which is also the floor
+    for sign in (1, -1):
+        t = tran(moves={**{p: 0.0 for p in CURRENTS}, "VGND": sign * factor * FLOOR})
+        o = op(note="tightened op: Note: Starting source stepping")
+        if ok:
+            assert judge(t, o).written_from == "transient"
+        else:
+            with pytest.raises(NotSettled, match=r"I\(VGND\) moved .* no op was solved from the seed "
+                                                 r"\(tightened op: Note: Starting source stepping\)"):
+                judge(t, o)
 
 
 def test_small_pin_moves_within_the_floor():
     # VNB carries nothing; it may move by up to the floor, 1e-3 of the largest pg current
-    bound = 1e-3 * SUPPLY
-    assert measure.slope_problem(tran(moves={"VPWR": 0.0, "VPB": 0.0, "VNB": 0.99 * bound, "VGND": 0.0})) is None
-    assert "I(VNB)" in measure.slope_problem(tran(moves={"VPWR": 0.0, "VPB": 0.0, "VNB": 1.01 * bound, "VGND": 0.0}))
+    move = {p: 0.0 for p in CURRENTS}
+    assert measure.move_problem(tran(moves={**move, "VNB": 0.99 * FLOOR})) is None
+    assert "I(VNB)" in measure.move_problem(tran(moves={**move, "VNB": 1.01 * FLOOR}))
+
+
+def test_no_op_line_and_no_note_is_a_failure():
+    with pytest.raises(RunFailure, match="no OP line") as exc:
+        judge(o=measure.OpRun(None, None))
+    assert not isinstance(exc.value, NotSettled)
+
+
+@pytest.mark.parametrize("line, note", [
+    ("Note: Starting dynamic gmin stepping", True), ("Note: Starting true gmin stepping", True),
+    ("Note: Starting source stepping", True), ("Note: Transient op started", True),
+    ("Note: Compatibility modes selected: hs a", False), ("Doing analysis at TEMP = 25.000000", False)])
+def test_fallback_notes(line, note):
+    assert (measure.fallback_note(["BEGIN tt_025C_1v80", line]) is not None) is note
 
 
 # the floor
@@ -155,66 +260,38 @@ def test_floor_relative_part():
 
 
 def test_floor_absolute_part():
-    assert THRESHOLDS["floor_amps"] == 2e-16
-    assert measure.floor({"VPWR": 1e-14, "VPB": 0.0, "VNB": 0.0, "VGND": -1e-14}) == 2e-16
+    assert THRESHOLDS["floor_amps"] == 1e-15
+    assert measure.floor({"VPWR": 1e-14, "VPB": 0.0, "VNB": 0.0, "VGND": -1e-14}) == 1e-15
+    assert measure.floor({"VPWR": 1.01e-12, "VPB": 0.0, "VNB": 0.0, "VGND": -1.01e-12}) == pytest.approx(1.01e-15)
 
 
 @pytest.mark.parametrize("factor, ok", [(0.99, True), (1.01, False)])
 def test_agreement_just_past_the_absolute_floor(factor, ok):
-    assert measure.agrees(1e-17, 1e-17 + factor * 2e-16, 1e-3, 2e-16) is ok
-    assert measure.agrees(1e-17 + factor * 2e-16, 1e-17, 1e-3, 2e-16) is ok
-
-
-def test_idle_pin_reading_round_off_of_opposite_signs_passes():
-    # R23: VNB of a fA state reads +6.9e-18 A at t_hold and -4.2e-17 A in the operating point
-    small = {"VPWR": 3.26e-14, "VPB": 0.0, "VNB": 6.9e-18, "VGND": -3.26e-14 - 6.9e-18}
-    o = op(currents={**small, "VNB": -4.2e-17, "VGND": -3.26e-14 + 4.2e-17})
-    assert measure.op_problem(tran(currents=small), o, {"q": 1}, VDD) is None
-
-
-def test_idle_pin_just_past_the_floor_fails():
-    small = {"VPWR": 3.26e-14, "VPB": 0.0, "VNB": 6.9e-18, "VGND": -3.26e-14 - 6.9e-18}
-    o = op(currents={**small, "VNB": 6.9e-18 - 1.01 * 2e-16})
-    assert "I(VNB)" in measure.op_problem(tran(currents=small), o, {"q": 1}, VDD)
-
-
-# the op comparison
-@pytest.mark.parametrize("pin", ["VPB", "VGND"])
-def test_op_agreement_just_past_a_tenth_of_a_percent(pin):
-    t = tran()
-    for factor, bad in ((0.99, False), (1.01, True)):
-        # the bound is the larger of 0.1 % of the pin and the floor (0.1 % of the largest pin)
-        step = factor * 1e-3 * SUPPLY
-        o = op(currents={**t.currents, pin: t.currents[pin] + step})
-        assert (measure.op_problem(t, o, {"q": 1}, VDD) is not None) is bad
-
-
-def test_op_holding_another_state_is_not_settled():
-    with pytest.raises(NotSettled, match="another state"):
-        judge(o=op(outputs={"q": 0.0}))
+    assert measure.agrees(1e-17, 1e-17 + factor * 1e-15, 1e-3, 1e-15) is ok
+    assert measure.agrees(1e-17 + factor * 1e-15, 1e-17, 1e-3, 1e-15) is ok
 
 
 # KCL
 @pytest.mark.parametrize("factor, ok", [(0.99, True), (1.01, False)])
 def test_kcl_just_past_the_floor(factor, ok):
-    resid = factor * 1e-3 * SUPPLY
-    cur = {"VPWR": I_VPWR, "VPB": I_VPB, "VNB": resid, "VGND": -SUPPLY}
+    cur = {**CURRENTS, "VNB": factor * FLOOR}
     assert measure.kcl(cur)[0] is ok
     if not ok:
+        o = op(op=point(currents=cur), tight=point(currents=cur, devices={}))
         with pytest.raises(RunFailure, match="KCL"):
-            judge(tran(currents=cur), op(currents=cur))
+            judge(tran(currents=cur), o)
 
 
 def test_kcl_absolute_floor():
-    cur = {"VPWR": 1e-15, "VPB": 0.0, "VNB": 0.0, "VGND": -1e-15}
-    assert measure.kcl({**cur, "VNB": 1.99e-16})[0]
-    assert not measure.kcl({**cur, "VNB": 2.01e-16})[0]
+    cur = {"VPWR": 1e-14, "VPB": 0.0, "VNB": 0.0, "VGND": -1e-14}
+    assert measure.kcl({**cur, "VNB": 0.99e-15})[0]
+    assert not measure.kcl({**cur, "VNB": 1.01e-15})[0]
 
 
 # input current
 @pytest.mark.parametrize("factor, ok", [(0.99, True), (1.01, False)])
 def test_input_current_just_past_the_floor(factor, ok):
-    t = tran(inputs={"D": -factor * 1e-3 * SUPPLY})
+    t = tran(inputs={"D": -factor * FLOOR})
     if ok:
         judge(t)
     else:
@@ -242,8 +319,9 @@ def test_gmin_bound_unknown_node():
 def test_ngspice_error_names_cell_and_state():
     with pytest.raises(RunFailure) as exc:
         measure.evaluate(ids=("dlxtn_2", "tt_025C_1v80", "s01_1", "!D&GATE_N&Q"), vdd=VDD,
-                         tran=None, tran_errors=["doAnalyses: TRAN:  Timestep too small"], op=None,
-                         op_errors=[], expected={"q": 1}, devices=DEVICES, port_volts=PORTS, gmin=1e-18)
+                         tran=None, tran_errors=["doAnalyses: TRAN:  Timestep too small"],
+                         op=measure.OpRun(None, None), expected={"q": 1}, devices=DEVICES, port_volts=PORTS,
+                         gmin=1e-18)
     assert "dlxtn_2 !D&GATE_N&Q" in str(exc.value) and "Timestep too small" in str(exc.value)
 
 
@@ -280,54 +358,163 @@ def test_thresholds_are_finite_and_positive():
 
 # ---------------------------------------------------------------- recorded runs
 
-def recorded(name: str, setup):
-    """{state id: (Transient, OpPoint)} of a file written by tests/cases/record_runs.py."""
-    lines = [ln for ln in (CASES / name).read_text().splitlines() if not ln.startswith("#")]
+def sections(name: str) -> dict[str, str]:
+    """A file written by tests/cases/record_runs.py: session title -> its kept output."""
+    out, title = {}, None
+    for ln in (CASES / name).read_text().splitlines():
+        if ln.startswith("#> "):
+            title = ln[3:]
+            out[title] = []
+        elif not ln.startswith("#"):
+            out[title].append(ln)
+    return {k: "\n".join(v) for k, v in out.items()}
+
+
+def recorded(name: str, setup, enumerated) -> dict:
+    """{when: (Transient, OpRun, State, Corner)}, each state's op read from the deck it shares
+    with the others, or from its own deck where the record holds one."""
+    parts = sections(name)
+    loop = spice.parse_output(parts["loop"], setup.cell, ("STATE",))
+    corner = kit.parse_corner(next(iter(loop.lines))[1].split(".")[0])
+    picked = [s for s in enumerated[setup.cell][0] if ("STATE", f"{corner.name}.{s.id}") in loop.lines]
+    ops = results.read_ops(setup, spice.parse_output(parts["op"], setup.cell, ("OP", "TIGHT")), picked, [corner])
+    for s in picked:
+        if f"op {s.id}" in parts:
+            alone = spice.parse_output(parts[f"op {s.id}"], setup.cell, ("OP", "TIGHT"))
+            ops.update(results.read_ops(setup, alone, [s], [corner]))
     out = {}
-    for ln in lines:
-        kind = ln.split()[0]
-        f = measure.parse_line(ln, kind, setup.cell)
-        if kind == "STATE":
-            t = measure.transient(f, spice.loop_nodes(setup), setup.model.inputs, f["state"])
-            out.setdefault(f["state"], [None, None])[0] = t
-        else:
-            out.setdefault(f["state"], [None, None])[1] = measure.op_point(f, setup.outputs, setup.subckt.devices,
-                                                                          f["state"])
+    for s in picked:
+        t = measure.transient(loop.lines[("STATE", f"{corner.name}.{s.id}")], spice.loop_nodes(setup),
+                              setup.model.inputs, s.when)
+        out[s.when] = (t, ops[(setup.cell, corner.name, s.id)], s, corner)
     return out
 
 
-@pytest.fixture(scope="module")
-def setups(sky130, models, tmp_path_factory):
-    build = tmp_path_factory.mktemp("setups")
-    return {c: spice.setup_cell(sky130, models[c], build) for c in ("dlxtn_2", "dfrtp_4", "inv_1")}
+def evaluate(setup, t, o, s, corner) -> measure.Measured:
+    return measure.evaluate(ids=(setup.cell, corner.name, s.id, s.when), vdd=corner.vdd, tran=t, tran_errors=[],
+                            op=o, expected=results.expected_outputs(setup.model, s), devices=setup.subckt.devices,
+                            port_volts=results.port_volts(s, corner.vdd), gmin=1e-18)
 
 
-def test_r14_transient_stopped_short_fails_the_op_comparison(setups, enumerated):
-    setup = setups["dlxtn_2"]
-    runs = recorded("dlxtn_2_hold_10us.txt", setup)
+def test_every_dlxtn_2_state_at_tt_is_a_confirmed_op(setups, enumerated):
+    runs = recorded("dlxtn_2_tt_10s.txt", setups["dlxtn_2"], enumerated)
     assert len(runs) == 6
-    for s in enumerated["dlxtn_2"][0]:
-        t, o = runs[s.id]
+    for when, run in runs.items():
+        m = evaluate(setups["dlxtn_2"], *run)
+        assert m.written_from == "op" and m.currents == run[1].op.currents, when
+
+
+def test_r14_transient_stopped_short_writes_the_op_it_approaches(setups, enumerated):
+    # held 10 us: the currents are still falling towards the op, which is what is written
+    setup = setups["dlxtn_2"]
+    runs = recorded("dlxtn_2_hold_10us.txt", setup, enumerated)
+    moving = 0
+    for when, (t, o, s, corner) in runs.items():
         assert t.hold == 1e-5
-        why = measure.op_problem(t, o, results.expected_outputs(setup.model, s), VDD)
-        assert why and "seeded operating point" in why, s.when
+        moving += measure.move_problem(t) is not None
+        m = evaluate(setup, t, o, s, corner)
+        assert m.written_from == "op" and m.currents == o.op.currents, when
+    assert moving >= 3                          # the transients have not settled
+
+
+def test_r14_transient_stopped_short_that_stalls_fails(setups, enumerated):
+    # the same record, with the transient's t_hold/10 reading set equal to its t_hold reading
+    setup = setups["dlxtn_2"]
+    t, o, s, corner = recorded("dlxtn_2_hold_10us.txt", setup, enumerated)["D&GATE_N&!Q"]
+    assert not measure.agrees(o.op.currents["VPB"], t.currents["VPB"], 1e-3, measure.floor(o.op.currents))
+    t.moves = {p: 0.0 for p in measure.PG_PINS}
+    with pytest.raises(NotSettled, match="op and transient disagree"):
+        evaluate(setup, t, o, s, corner)
+
+
+def test_round_off_of_opposite_signs_on_a_pin_without_a_path(setups, enumerated):
+    t, o, s, corner = recorded("inv_1_tt_10s.txt", setups["inv_1"], enumerated)["!A"]
+    assert t.currents["VPB"] * o.op.currents["VPB"] < 0
+    assert max(abs(t.currents["VPB"]), abs(o.op.currents["VPB"])) < measure.THRESHOLDS["floor_amps"]
+    assert evaluate(setups["inv_1"], t, o, s, corner).written_from == "op"
 
 
 def test_r21_input_current_above_the_floor_is_not_settled(setups, enumerated):
     setup = setups["dfrtp_4"]
-    (t, o), = recorded("dfrtp_4_reset_b_10us.txt", setup).values()
+    (t, o, s, corner), = recorded("dfrtp_4_reset_b_10us.txt", setup, enumerated).values()
+    assert s.when == "!CLK&D&RESET_B&!Q"
     assert "input RESET_B draws" in measure.input_problem(t)
-    s = next(s for s in enumerated["dfrtp_4"][0] if s.when == "!CLK&D&RESET_B&!Q")
     with pytest.raises(NotSettled):
-        measure.evaluate(ids=("dfrtp_4", "tt_025C_1v80", s.id, s.when), vdd=VDD, tran=t,
-                         tran_errors=[], op=o, op_errors=[], expected=results.expected_outputs(setup.model, s),
-                         devices=setup.subckt.devices, port_volts=results.port_volts(s, VDD), gmin=1e-18)
+        evaluate(setup, t, o, s, corner)
 
 
-def test_r25_trapezoidal_run_fails_the_op_comparison(setups, enumerated):
+def test_r25_trapezoidal_run_is_not_settled(setups, enumerated):
     setup = setups["inv_1"]
-    runs = recorded("inv_1_trap_1s.txt", setup)
+    runs = recorded("inv_1_trap_1s.txt", setup, enumerated)
     assert "method=trap" in (CASES / "inv_1_trap_1s.txt").read_text().splitlines()[1]
-    for s in enumerated["inv_1"][0]:
-        t, o = runs[s.id]
-        assert "seeded operating point" in measure.op_problem(t, o, results.expected_outputs(setup.model, s), VDD)
+    for when, (t, o, s, corner) in runs.items():
+        assert measure.op_problem(t, o, results.expected_outputs(setup.model, s), VDD), when
+        with pytest.raises(NotSettled):
+            evaluate(setup, t, o, s, corner)
+
+
+def test_r34_r44_fallback_in_a_shared_op_deck_voids_every_instance(setups, enumerated):
+    setup = setups["dlxtn_2"]
+    parts = sections("dlxtn_2_ss_n40C_1v28_10s.txt")
+    assert "Transient op started" in parts["op"]
+    out = spice.parse_output(parts["op"], "dlxtn_2", ("OP", "TIGHT"))
+    corner = kit.parse_corner("ss_n40C_1v28")
+    shared = results.read_ops(setup, out, enumerated["dlxtn_2"][0], [corner])
+    assert len(shared) == 6
+    assert all(not o.solved and o.note.startswith("op: Note: Starting") for o in shared.values())
+
+
+def test_r47_cold_states_written_from_op_or_settled_transient(setups, enumerated):
+    setup = setups["dlxtn_2"]
+    runs = recorded("dlxtn_2_ss_n40C_1v28_10s.txt", setup, enumerated)
+    written = {when: evaluate(setup, *run) for when, run in runs.items()}
+    by_op = {w for w, m in written.items() if m.written_from == "op"}
+    by_tran = {w for w, m in written.items() if m.written_from == "transient"}
+    assert by_op and by_tran and len(by_op) + len(by_tran) == 6
+    for when in by_tran:
+        m = written[when]
+        assert m.currents == m.tran_currents and m.op_note, when
+        assert measure.move_problem(runs[when][0]) is None
+
+
+def test_transient_still_moving_without_an_op_fails(setups, enumerated):
+    setup = setups["dlxtn_2"]
+    failed = []
+    for when, run in recorded("dlxtn_2_ss_n40C_1v28_10us.txt", setup, enumerated).items():
+        t, o, s, corner = run
+        if o.solved or measure.move_problem(t) is None:
+            continue
+        with pytest.raises(NotSettled, match="no op was solved from the seed"):
+            evaluate(setup, *run)
+        failed.append(when)
+    assert failed
+
+
+def test_fallback_sends_each_instance_to_a_deck_of_its_own(setups, enumerated, tmp_path, monkeypatch):
+    # the recorded sessions stand in for ngspice; each op deck's instances are logged to a file,
+    # because the pool's workers are other processes
+    setup = setups["dlxtn_2"]
+    parts = sections("dlxtn_2_ss_n40C_1v28_10s.txt")
+    log = tmp_path / "decks.txt"
+
+    def run_deck(deck_text, spinit, run_dir=None):
+        if deck_text.startswith("leakwatch state loop"):
+            return parts["loop"]
+        ids = re.findall(r"^\* (s\d+_\d+): ", deck_text, re.M)
+        with open(log, "a") as f:
+            f.write(" ".join(ids) + "\n")
+        return parts["op"] if len(ids) > 1 else parts[f"op {ids[0]}"]
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    corner = kit.parse_corner("ss_n40C_1v28")
+    reachable = enumerated["dlxtn_2"][0]
+    pool = spice.Pool(tmp_path, workers=1, progress=False)
+    found = results.run_round(pool, [setup], {("dlxtn_2", corner.name): (corner, reachable)}, 10.0,
+                              spice.options_text())
+    decks = log.read_text().splitlines()
+    assert len(decks[0].split()) == 6
+    assert sorted(decks[1:]) == sorted(s.id for s in reachable)
+    solved = {sid for (_c, _n, sid), (_t, _e, o) in found.items() if o.solved}
+    assert solved and len(solved) < 6
+    for (_c, _n, sid), (_t, _e, o) in found.items():
+        assert o.solved or "op: Note: Starting" in o.note, sid

@@ -8,7 +8,7 @@ from leakwatch import kit, measure, results, spice
 
 TT = kit.parse_corner("tt_025C_1v80")
 
-HAND = """nand2_1 A&B: one state, plain DC operating point
+HAND = """nand2_1 {when}: one state, plain DC operating point
 .lib "{models}" tt
 .include "{netlist}"
 .options {options}
@@ -17,8 +17,8 @@ VPWR vpwr 0 1.8
 VPB vpb 0 1.8
 VGND vgnd 0 0
 VNB vnb 0 0
-VA a 0 1.8
-VB b 0 1.8
+VA a 0 {va}
+VB b 0 {vb}
 Xdut a b vgnd vnb vpb vpwr y sky130_fd_sc_hd__nand2_1
 .control
 set num_threads=1
@@ -55,12 +55,16 @@ quit
 """
 
 
+def nand2_row(tt_run, when: str) -> dict:
+    """The written run's row of one nand2_1 state."""
+    with open(tt_run["results"] / "nand2_1.csv", newline="") as f:
+        return next(r for r in csv.DictReader(f) if r["when"] == when)
+
+
 @pytest.fixture(scope="module")
 def nand2_a_and_b(sky130, tt_run):
-    """The written run's A&B row of nand2_1, and its netlist."""
-    with open(tt_run["results"] / "nand2_1.csv", newline="") as f:
-        row = next(r for r in csv.DictReader(f) if r["when"] == "A&B")
-    return row, tt_run["build"] / "netlists" / "sky130_fd_sc_hd__nand2_1.spice"
+    """The written run's A&B row of nand2_1, and its netlist: the kit's layout as extracted."""
+    return nand2_row(tt_run, "A&B"), tt_run["build"] / "netlists" / "sky130_fd_sc_hd__nand2_1.spice"
 
 
 def ngspice_prints(deck, text: str) -> dict:
@@ -80,30 +84,65 @@ def test_nand2_1_dominant_device_against_one_device(sky130, nand2_a_and_b, tmp_p
     assert float(row["I_VPB_A"]) == pytest.approx(2 * vals["ibody"], rel=0.01)
 
 
-def test_nand2_1_a_and_b_against_a_hand_deck(sky130, nand2_a_and_b, tmp_path):
-    row, netlist = nand2_a_and_b
+@pytest.mark.parametrize("when, va, vb", [("A&B", 1.8, 1.8), ("!A&!B", 0, 0)])
+def test_nand2_1_against_a_hand_deck(sky130, tt_run, tmp_path, when, va, vb):
+    # A&B is gate-induced drain leakage of the two pfets; !A&!B is the stack of two off nfets,
+    # where the junction geometry of the extraction carries most of the state (R33)
+    row = nand2_row(tt_run, when)
+    netlist = tt_run["build"] / "netlists" / "sky130_fd_sc_hd__nand2_1.spice"
+    assert " ad=" in netlist.read_text()
     (tmp_path / ".spiceinit").write_text(sky130.spinit.read_text())
-    vals = ngspice_prints(tmp_path / "hand.sp", HAND.format(models=sky130.models, netlist=netlist,
-                                                            options=spice.options_text()))
-    assert vals["v(y)"] < 0.1                    # Y low: the state meant
+    vals = ngspice_prints(tmp_path / "hand.sp", HAND.format(models=sky130.models, netlist=netlist, when=when,
+                                                            va=va, vb=vb, options=spice.options_text()))
+    assert vals["v(y)"] < 0.1 if when == "A&B" else vals["v(y)"] > 1.7       # the state meant
+    assert row["written_from"] == "op"
     assert float(row["power_W"]) == pytest.approx(vals["power"], rel=0.01)
-    assert float(row["power_W"]) > 1e-12         # a value, not the floor
     floor = float(row["floor_A"])
     for pg, key in (("VPWR", "ivpwr"), ("VPB", "ivpb"), ("VNB", "ivnb"), ("VGND", "ivgnd")):
         assert measure.agrees(vals[key], float(row[f"I_{pg}_A"]), 0.01, floor), pg
 
 
-@pytest.mark.parametrize("corner", ["tt_n40C_1v28", "tt_n40C_1v80"])
-def test_pin_without_a_path_stays_below_the_floor(sky130, models, enumerated, tmp_path, corner):
-    # R28: VPB of nand2_1 !A&!B has no path; at -40 C it reads round-off, which must stay below
-    # the floor's absolute part in the transient and in the seeded operating point
-    c = kit.parse_corner(corner)
-    setup = spice.setup_cell(sky130, models["nand2_1"], tmp_path)
-    state = next(s for s in enumerated["nand2_1"][0] if s.when == "!A&!B")
-    pool = spice.Pool(tmp_path, workers=1, progress=False)
-    found = results.run_round(pool, [setup], {("nand2_1", c.name): (c, [state])}, 10.0, spice.options_text())
-    tran, errors, op, op_errors = found[("nand2_1", c.name, state.id)]
-    assert not errors and not op_errors
-    for reading in (tran.currents["VPB"], op.currents["VPB"]):
+def test_nand2_1_values_of_the_extraction(tt_run):
+    # R33: from the kit's SPICE netlist !A&!B read 0.0587 pW, 77 % of it the default junction
+    # current; the extraction reads 0.0177 pW (signoff's own extraction the same)
+    assert float(nand2_row(tt_run, "!A&!B")["power_W"]) == pytest.approx(0.0177e-12, rel=0.05)
+    assert float(nand2_row(tt_run, "A&B")["power_W"]) > 1e-12         # a value, not the floor
+
+
+@pytest.fixture(scope="module")
+def cold(sky130, setups, enumerated, tmp_path_factory):
+    """nand2_1 !A&!B and inv_1 !A at the coldest shipped corners: (cell, corner) -> (Transient, OpRun)."""
+    corners = {"nand2_1": ("ss_n40C_1v28", "ff_n40C_1v95"), "inv_1": ("ss_n40C_1v28", "tt_n40C_1v80")}
+    wanted = {"nand2_1": "!A&!B", "inv_1": "!A"}
+    todo = {(cell, c): (kit.parse_corner(c), [s for s in enumerated[cell][0] if s.when == when])
+            for cell, when in wanted.items() for c in corners[cell]}
+    pool = spice.Pool(tmp_path_factory.mktemp("cold"), progress=False)
+    found = results.run_round(pool, [setups[c] for c in wanted], todo, 10.0, spice.options_text())
+    out = {}
+    for (cell, corner, _sid), (tran, errors, op) in found.items():
+        assert not errors
+        out[(cell, corner)] = (tran, op)
+    return out
+
+
+@pytest.mark.parametrize("corner", ["ss_n40C_1v28", "ff_n40C_1v95"])
+def test_pin_without_a_path_stays_below_the_floor(cold, corner):
+    # R28, R35: VPB of nand2_1 !A&!B has no path; at -40 C it reads round-off, which must stay
+    # below the floor's absolute part in the transient and in both seeded operating points. The
+    # whole state draws about 0.1 fA there (measured), so every pin is round-off at this corner.
+    # An op that fell back is never compared, so its reading is left out.
+    tran, op = cold[("nand2_1", corner)]
+    assert tran.hold == 10.0
+    readings = [tran.currents["VPB"], tran.early["VPB"]]
+    if op.solved:
+        readings += [op.op.currents["VPB"], op.tight.currents["VPB"]]
+    for reading in readings:
         assert abs(reading) < measure.THRESHOLDS["floor_amps"], reading
-    assert abs(tran.currents["VPWR"]) > 10 * measure.THRESHOLDS["floor_amps"]    # the state carries current
+
+
+@pytest.mark.parametrize("corner", ["ss_n40C_1v28", "tt_n40C_1v80"])
+def test_inv_1_off_nfet_at_minus_40_c(cold, corner):
+    # R33: inv_1 !A at -40 C read 10.3 fA on VPWR from the kit's SPICE netlist, whose junctions
+    # carry the default saturation current; the extraction's read below 1 fA
+    tran, _op = cold[("inv_1", corner)]
+    assert 0 < tran.currents["VPWR"] < 1e-15

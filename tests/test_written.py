@@ -76,6 +76,18 @@ def test_pg_currents_keep_sign_and_unit(tt_run):
     assert abs(sum(float(v) for v in pins.values())) < 1e-3 * abs(float(pins["VGND"]))
 
 
+def test_state_table_keeps_the_transient_beside_the_op(tt_run):
+    # every state at tt is a confirmed op; the transient's readings stay beside it
+    for when, row in table(tt_run, "dlxtn_2").items():
+        assert row["written_from"] == "op" and not row["op_note"], when
+        for pg in ("VPWR", "VPB", "VNB", "VGND"):
+            assert row[f"I_{pg}_A"] == row[f"op_{pg}_A"], (when, pg)
+            floor = float(row["floor_A"])
+            assert measure.agrees(float(row[f"op_{pg}_A"]), float(row[f"tran_{pg}_A"]), 1e-3, floor), (when, pg)
+            assert row[f"tran10_{pg}_A"], (when, pg)
+        assert float(row["tight_difference_A"]) <= float(row["floor_A"]), when
+
+
 def test_cell_leakage_power_by_hand(tt_run):
     text = tt_run["characterised"].read_text()
     p = {w: value(text, "leakage_power", "dlxtn_2", w) for w in DLXTN_2}
@@ -114,8 +126,8 @@ def fake_characterize(monkeypatch, shipped_tt):
                     p = scale[setup.cell] * next(v for e, v in shipped if e.eval(env))
                     i = p / c.vdd
                     cur = {"VPWR": 0.1 * i, "VPB": 0.9 * i, "VNB": 0.0, "VGND": -i}
-                    run.measured[s.id] = measure.Measured(setup.cell, c.name, s.id, s.when, c.vdd, 10.0, cur,
-                                                          cur, 1e-3 * i, 0.0, 0.0,
+                    run.measured[s.id] = measure.Measured(setup.cell, c.name, s.id, s.when, c.vdd, 10.0, "op", cur,
+                                                          cur, cur, cur, cur, "", 1e-3 * i, 0.0, 0.0,
                                                           {"dominant": ("X0", "GIDL", 0.5 * i), "gidl": 0.9 * i})
                 runs[(setup.cell, c.name)] = run
         return runs

@@ -6,21 +6,21 @@ and writes it as Liberty that OpenSTA and Yosys read. For every reachable state 
 power-up) it drives the cell into that state, holds it until it has settled, and reads the
 current of each of the four pg pins (VPWR, VPB, VNB, VGND). Each state gets a `leakage_power`
 group and a `leakage_current` group, and the cell a probability-weighted
-`cell_leakage_power`. Everything comes from the process kit through `$PDK_ROOT`: cell
-netlists, device models, footprints and the shipped Liberty's header and functions. No
+`cell_leakage_power`. Everything comes from the process kit through `$PDK_ROOT`: the cell
+layouts, device models, footprints and the shipped Liberty's header and functions. No
 number from a shipped table is written.
 
 The client is a shuttle team that measures ring oscillators and the supply current of
 stalled rings. Before each correlation it asks whether a model, option or corner change
 moved the simulated side, by how much, and in which cell and state. The design is set out
-in *everystate_leakwatch — architecture*, revision 3. What is not built yet stands on
+in *everystate_leakwatch — architecture*, revision 4. What is not built yet stands on
 `signoff/pending`.
 
 ## Set-up on a fresh machine
 
-The machine must provide Python 3.11 or newer as `python3`, ngspice, OpenSTA (`sta`),
-Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Two
-commands do the rest:
+The machine must provide Python 3.11 or newer as `python3`, ngspice, Magic, OpenSTA
+(`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+tool. Two commands do the rest:
 
     make characterize
     make test
@@ -32,7 +32,7 @@ commands do the rest:
   libraries, and runs `signoff run signoff/leakwatch.toml` for each of the two variants,
   `released` (the default) and `characterised` (`-D set=characterised`).
 
-`.ci/run` checks that ngspice, sta, yosys, signoff and the kit are there (a missing one
+`.ci/run` checks that ngspice, magic, sta, yosys, signoff and the kit are there (a missing one
 fails by name), installs any Debian package that the steps need and the machine lacks,
 fails if an accuracy gate (a `:spec:` row) stands on `signoff/pending`, runs
 `signoff lock` and `make test`, and prints each step's wall time and the pending list.
@@ -57,23 +57,43 @@ dlxtn_2, inv_1 and nand2_1 at tt_025C_1v80.
 - **Write plans.** A breadth-first search over sets of stored assignments finds the
   shortest input sequence that ends in the state from every power-up value, one input
   change per 50 ns step with 100 ps ramps.
+- **Netlist.** Each run extracts the cells' layouts from the kit's `mag` views in one Magic
+  session (`decks/extract.tcl`, with the kit's `sky130A.magicrc`) into `build/netlists/`,
+  with the junction areas and perimeters of every device and no resistance. The kit's SPICE
+  netlist has no junction geometry, so BSIM4 would give each junction a fixed default
+  current. Each extraction must have the kit netlist's ports in the same order, the same
+  devices (type, w, l, count) and every `ad`, `as`, `pd` and `ps` above zero, or the cell
+  fails by name. The capacitors are sorted and renumbered, so two extractions are
+  byte-identical. Nothing is written beside the kit's files.
 - **Loop deck** (`decks/state_loop.sp`, one block per state from `decks/state_block.sp`).
   One ngspice session per cell and process section, at most 120 states, so the models load
   once. Each block sets the corner's temperature and supply, writes the state from every
   node at 0 V and holds it for 10 s, and echoes one `STATE` line.
-- **Settling.** Between t_hold/10 and t_hold no node may move by 1 µV and no pg current
-  by more than 0.1 %. A seeded operating point (`decks/op_check.sp`, one instance per state
-  with its own sources and a `.nodeset` on every node at the transient's final voltage) must
-  hold the same outputs and give every pg current within 0.1 % of the transient's. No input
-  may draw more than the floor. A state that fails is run again once with a 100 s hold.
-- **Checks.** The outputs lie within 10 % of VDD of their rails, Kirchhoff's law closes over
-  the four pg currents, and gmin × Σ|V| over the device junctions stays below 0.1 % of the
-  state's current. Every per-pin comparison passes within the floor, the larger of 1e-3 of
-  the state's largest pg current and 2e-16 A. A failure names cell, state and figure, and
-  a cell with a failed state is not written.
+- **Op deck** (`decks/op_check.sp` and `decks/op_point.sp`). One instance per state, each
+  with its own sources and a `.nodeset` on every node at the transient's final voltage,
+  solved twice at each corner: at the options' tolerances and with reltol and vntol divided
+  by ten. Every op log is read. A note of gmin stepping, source stepping or "Transient op"
+  means that Newton did not converge from the seed, so every instance of that deck runs
+  again in a deck of its own.
+- **Written value.** A state's value is its confirmed op where Newton solved both ops from
+  the seed, the op holds the outputs at their rails, the tightened op agrees within 0.1 %,
+  and the transient approaches the op (at t_hold each pg current within 0.1 % of the op's,
+  or half as far from it as at t_hold/10). Where Newton did not solve an op from the seed,
+  the transient's currents at t_hold are written, provided every pg current moved by less
+  than 0.1 % between t_hold/10 and t_hold. Otherwise the state runs again once with a 100 s
+  hold, and then fails, naming the pin and the currents. The state table
+  (`build/results/<corner>/<cell>.csv`) says which value was written and keeps the
+  transient's currents at t_hold and t_hold/10 beside the op's.
+- **Checks.** The outputs lie within 10 % of VDD of their rails, no input draws more than
+  the floor, Kirchhoff's law closes over the four pg currents, and gmin × Σ|V| over the
+  device junctions stays below 0.1 % of the state's current. Every per-pin comparison
+  passes within the floor, the larger of 1e-3 of the state's largest pg current and
+  1e-15 A. A failure names cell, state and figure, and a cell with a failed state is not
+  written.
 - **Options** (`decks/options.txt`, equal to `[spice] options` in `signoff/leakwatch.toml`):
-  `gmin=1e-18 abstol=1e-16 reltol=1e-4 method=gear`. Every deck sets its corner's
-  temperature itself.
+  `gmin=1e-18 abstol=1e-16 reltol=1e-4 vntol=1e-7 itl1=1000 method=gear`. Every deck sets
+  its corner's temperature itself. signoff simulates the same extracted layout
+  (`parasitics = "c"`).
 
 The `leakage_power` of a state is the power drawn from the positive supply through VPWR and
 the n-well pin VPB together, VDD × (I_VPWR + I_VPB), with `related_pg_pin : "VPWR"`.
@@ -102,23 +122,26 @@ released tt file as `make characterize` writes it.
 ## Results at tt_025C_1v80
 
 From `leakwatch characterize` and `leakwatch kit-median --limit-pct 25`, whose reports
-(a table and a histogram per cell) are under `reports/`:
+(a table and a histogram per cell) are under `reports/`. Every state was written from its
+confirmed op after the first 10 s hold.
 
 | cell | states | kit median | worst state (pW) | least state (pW) | released |
 |---|---|---|---|---|---|
-| dlxtn_2 | 6 of 8 | 34.3 % | `D&GATE_N&!Q` 15.21 | `!D&GATE_N&Q` 6.098 | no, over the 25 % limit |
-| inv_1 | 2 of 2 | 43.6 % (printed, not gated) | `A` 2.725 | `!A` 0.2217 | yes |
-| nand2_1 | 4 of 4 | 26.1 % (printed, not gated) | `A&B` 5.449 | `!A&!B` 0.05869 | yes |
+| dlxtn_2 | 6 of 8 | 34.4 % | `D&GATE_N&!Q` 15.04 | `!D&GATE_N&Q` 5.925 | no, over the 25 % limit |
+| inv_1 | 2 of 2 | 39.4 % (printed, not gated) | `A` 2.708 | `!A` 0.2049 | yes |
+| nand2_1 | 4 of 4 | 30.2 % (printed, not gated) | `A&B` 5.414 | `!A&!B` 0.0176 | yes |
 
 The installed models do not reproduce the kit's tt tables state by state (the known risk of
 the architecture, §9). In every dlxtn_2 state and in the ring cells' high-leakage states
 (inv_1 `A`, nand2_1 `A&B`), an off pfet_01v8_hvt leaking gate-induced drain leakage (GIDL)
-into VPB is the dominant device, and GIDL makes up 86 to 99 % of the state's current. The
+into VPB is the dominant device, and GIDL makes up 89 to 100 % of the state's current. The
 models give such a device 2.25 pA at w=0.42 and 1.50 pA at w=1, so the dlxtn_2 states whose
-dominant devices are narrow ones read 53 to 58 % above the kit, and inv_1 `A`, one w=1
-device, 74 % below it. dlxtn_2 therefore stays in the characterised file and leaves the
-released one, and stands on `signoff/pending` with its median. Nothing in the decks or the
-options was changed towards the kit.
+dominant devices are narrow ones read 51 to 57 % above the kit, and inv_1 `A`, one w=1
+device, 74 % below it. The states carried by off nfets depend on the junction geometry: on
+the extracted layout nand2_1 `!A&!B` reads 0.0176 pW, where the kit's SPICE netlist, with
+its default junction current, read 0.0587 pW. dlxtn_2 therefore stays in the characterised
+file and leaves the released one, and stands on `signoff/pending` with its median. Nothing
+in the decks or the options was changed towards the kit.
 
 ## Commands
 
@@ -135,8 +158,8 @@ with nothing written half.
 
 | path | contents |
 |---|---|
-| `leakwatch/` | kit access, function model, states, write plans, weights, decks and sessions, measurement, the state table, the Liberty writer and reader, the kit median, the command line |
-| `decks/` | ngspice templates (`state_loop.sp`, `state_block.sp`, `op_check.sp`, `op_point.sp`) and the one options line |
+| `leakwatch/` | kit access, extraction and its check, function model, states, write plans, weights, decks and sessions, measurement, the state table, the Liberty writer and reader, the kit median, the command line |
+| `decks/` | the Magic extraction script (`extract.tcl`), ngspice templates (`state_loop.sp`, `state_block.sp`, `op_check.sp`, `op_point.sp`) and the one options line |
 | `signoff/` | `leakwatch.toml`, the locked `leakwatch.limits.toml` (a copy, never edited) and `pending` |
 | `libs/` | the released tt sample (generated, its first line names the command) |
 | `reports/` | kit-median tables and histograms (generated, each names its command) |

@@ -6,8 +6,8 @@ Every state of the characterised file against the kit's tt leakage_power of the 
 
 | cell | median % | worst state | pW | least state | pW | released |
 |---|---|---|---|---|---|---|
-| dlxtn_2 | 34.3 | `D&GATE_N&!Q` | 15.21 | `!D&GATE_N&Q` | 6.098 | no |
-| inv_1 | 43.6 | `A` | 2.725 | `!A` | 0.2217 | yes |
-| nand2_1 | 26.1 | `A&B` | 5.449 | `!A&!B` | 0.05869 | yes |
+| dlxtn_2 | 34.4 | `D&GATE_N&!Q` | 15.04 | `!D&GATE_N&Q` | 5.925 | no |
+| inv_1 | 39.4 | `A` | 2.708 | `!A` | 0.2049 | yes |
+| nand2_1 | 30.2 | `A&B` | 5.414 | `!A&!B` | 0.0176 | yes |
 
 Recomputed from the released file: 0 cell(s) of use case 1, 0 over the 25 % limit.
