@@ -425,21 +425,39 @@ the section of revision 3 where their fix was first written; revision 4 keeps th
      - wrong figure shipped
      - A hand deck for a channel-dominated state at two corners of different temperature
        (the architecture, revision 4, §9).
-     - not yet: inv_1 ``!A`` at tt_025C_1v80 and tt_100C_1v80 comes with the repairs of
-       R37 to R41, the next step of the build order.
+     - ``tests/test_second_route.py::test_inv_1_against_a_hand_deck_at_its_temperature``
+       (inv_1 ``!A`` at tt_025C_1v80 and tt_100C_1v80, each pg current within 1 % or the
+       floor of the written state table) and
+       ``tests/test_second_route.py::test_inv_1_hand_deck_leaks_ten_times_more_at_100_c``
+       (VPWR 1.138e-13 A at 25 C and 9.731e-12 A at 100 C on the extraction). With
+       ``option temp`` deleted from the decks, both corners were written at ngspice's 27 C
+       (1.314e-13 A) and the first test failed at both.
    * - R38
      - Three mutations survive the suite: the kit median as a mean, ``--probability``
        dropped before the writer, and the input-current check picking the signed largest.
      - wrong figure shipped
      - Tests only (the architecture, revision 4, §9).
-     - not yet: comes with the repairs of R37 to R41.
+     - ``tests/test_compare.py`` (median of [0.1, -0.2, 0.9] is 20 % in three orders, and
+       of [0.1, 0.2, 0.3, 1.0] 25 %),
+       ``tests/test_written.py::test_probability_reaches_the_written_cell_leakage_power``
+       (dlxtn_2 with ``GATE_N=0.9`` against a hand sum of weights 0.05 and 0.225) and
+       ``tests/test_measure.py::test_input_check_takes_the_largest_magnitude_of_either_sign``.
+       The just-past cases of the stopped-early shortfall and the sampling check are
+       ``tests/test_measure.py::test_stopped_early_just_past_a_millionth_of_the_hold`` and
+       ``tests/test_measure.py::test_hold_sampled_just_past_a_millionth``.
    * - R39
      - A corner that parses but is not shipped is simulated (9.99 V) and runs with no
        limit.
      - blocks a release
      - A corner is a shipped name or a section's point inside the shipped box, and each
        session stops by a count (the architecture, revision 4, §17).
-     - not yet: comes with the repairs of R37 to R41.
+     - ``tests/test_cli.py::test_corner_outside_the_shipped_box`` (``tt_025C_9v99``,
+       ``tt_200C_1v80`` and ``ss_n45C_1v28`` exit 2 with nothing written, no netlist
+       included) and
+       ``tests/test_cli.py::test_transient_past_its_count_of_time_points_fails_by_name``
+       (with a limit of 20 time points every inv_1 state fails naming cell, section and
+       state; the limit is 20,000, against 90 to 172 points for a state of the three cells
+       at tt).
    * - R40
      - A run of part of the library overwrites both tt files with one cell, and a failing
        requested cell exits 0.
@@ -447,14 +465,23 @@ the section of revision 3 where their fix was first written; revision 4 keeps th
      - A library file is written from the state tables of every cell of the
        configuration, and a requested cell that is not written exits 1 (the architecture,
        revision 4, §17).
-     - not yet: comes with the repairs of R37 to R41.
+     - ``tests/test_written.py::test_run_of_one_cell_keeps_the_others_in_the_file``,
+       ``tests/test_written.py::test_run_of_one_cell_in_a_new_folder_writes_no_file``,
+       ``tests/test_written.py::test_stale_table_stops_the_file``,
+       ``tests/test_written.py::test_failing_requested_cell_exits_1_and_is_named_last`` and
+       ``tests/test_written.py::test_kit_median_refuses_a_file_of_part_of_the_library``.
    * - R41
      - A written file missing a group crashes ``kit-median`` after it has written some
        reports, and non-positive counts and limits are accepted.
      - wrong figure shipped
      - Read and check all input before writing, and reject non-positive counts and limits
        (the architecture, revision 4, §17).
-     - not yet: comes with the repairs of R37 to R41.
+     - ``tests/test_written.py::test_kit_median_checks_the_whole_file_before_a_report`` (a
+       missing ``pg_current`` and a missing ``leakage_current`` group exit 2 with no report
+       and no figure), ``tests/test_cli.py::test_count_or_limit_that_is_not_positive``,
+       ``tests/test_cli.py::test_kit_median_limit_that_is_not_positive``,
+       ``tests/test_cli.py::test_pdk_root_without_the_kit_names_the_path`` and
+       ``tests/test_cli.py::test_empty_pdk_root``.
    * - R42
      - The review table said R24 was met while two tt states needed the second hold, and
        R21's row described its recorded case as having RESET_B low.

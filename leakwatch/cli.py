@@ -1,7 +1,6 @@
 from __future__ import annotations
 
 import argparse
-import csv
 import shlex
 import sys
 from pathlib import Path
@@ -29,43 +28,67 @@ def command_line(name: str, argv) -> str:
 
 def characterize(args, argv) -> int:
     kit = kitmod.open_kit(args.kit)
-    corners = list(dict.fromkeys(kitmod.parse_corner(c) for c in (args.corner or [REFERENCE])))
+    shipped_corners, skipped = kitmod.list_corners(kit)
+    corners = list(dict.fromkeys(kitmod.check_corner(kitmod.parse_corner(c), shipped_corners)
+                                 for c in (args.corner or [REFERENCE])))
     cells = list(dict.fromkeys(args.cell or BUILT_CELLS))
     for c in cells:
         if c not in BUILT_CELLS:
             raise InputError(f"unknown cell {c!r}: the cells built are {', '.join(BUILT_CELLS)}")
     probs = probability.parse_probabilities(args.probability)
     limit = args.limit_pct if args.limit_pct is not None else compare.locked_limit_pct()
-    shipped_corners, skipped = kitmod.list_corners(kit)
     print(f"kit: {len(shipped_corners)} shipped corners; skipped, not a corner name: {', '.join(skipped) or 'none'}")
-    shipped_ref = kitmod.read_shipped(kit.lib_path(REFERENCE), cells)
-    models = {c: cellmodel.build(c, shipped_ref.cells[c]) for c in cells}
-    pins = {p for m in models.values() for p in m.inputs}
+    shipped_ref = kitmod.read_shipped(kit.lib_path(REFERENCE), list(BUILT_CELLS))
+    models = {c: cellmodel.build(c, shipped_ref.cells[c]) for c in BUILT_CELLS}
+    pins = {p for c in cells for p in models[c].inputs}
     unknown = sorted(set(probs) - pins)
     if unknown:
-        raise InputError(f"--probability names {', '.join(unknown)}, which no characterised cell has")
+        raise InputError(f"--probability names {', '.join(unknown)}, which no cell of this run has")
+
+    # Every cell of the configuration is extracted, so that each table's netlist can be told
+    # current; only the requested cells are simulated.
     build = Path(args.build)
-    setups = spice.setup_cells(kit, [models[c] for c in cells], build)
-    areas = {c: kitmod.cell_area(kit, c) for c in cells}
+    options = spice.options_text()
+    setups = {s.cell: s for s in spice.setup_cells(kit, [models[c] for c in BUILT_CELLS], build)}
+    now = {c: results.stamp(setups[c], options) for c in BUILT_CELLS}
     ref = kitmod.parse_corner(REFERENCE)
     need = list(dict.fromkeys([ref] + corners))
     pool = spice.Pool(build, workers=args.jobs)
-    runs = results.characterize(pool, setups, need)
-    labels = {s.cell: s.subckt.labels() for s in setups}
+    runs = results.characterize(pool, [setups[c] for c in cells], need, options=options)
     for c in need:
         for cell in cells:
-            results.write_table(runs[(cell, c.name)], build / "results" / c.name / f"{cell}.csv", labels[cell])
+            results.write_table(runs[(cell, c.name)], table_path(build, c.name, cell), setups[cell].subckt.labels(),
+                                results.stamp(setups[cell], options, probs))
+
+    # Each library file is written from the state tables of every cell of the configuration,
+    # and only where each is present and current.
+    tables, unusable = {}, {}
+    for c in need:
+        for cell in BUILT_CELLS:
+            path = table_path(build, c.name, cell)
+            if not path.exists():
+                unusable[(cell, c.name)] = "missing"
+                continue
+            table = results.read_table(path)
+            stale = table.stale(now[cell])
+            if stale:
+                unusable[(cell, c.name)] = "stale (" + ", ".join(stale) + ")"
+            else:
+                tables[(cell, c.name)] = table
+    reachable = {c: statesmod.enumerate_states(models[c])[0] for c in BUILT_CELLS}
 
     # A cell of the six that misses its kit median at tt leaves the released file of every
     # corner, since the same models serve them all.
     held: dict[str, str] = {}
-    for cell in cells:
-        run = runs[(cell, ref.name)]
-        if not run.ok:
-            if cell in compare.UC1_CELLS:
-                held[cell] = f"no kit median: {len(run.failures)} state(s) failed at {ref.name}"
+    for cell in BUILT_CELLS:
+        if (cell, ref.name) in unusable:
             continue
-        cm = compare.kit_median(models[cell], run.reachable, {sid: m.power_w for sid, m in run.measured.items()},
+        measured, failures = tables[(cell, ref.name)].values(reachable[cell])
+        if failures:
+            if cell in compare.UC1_CELLS:
+                held[cell] = f"no kit median: {len(failures)} state(s) failed at {ref.name}"
+            continue
+        cm = compare.kit_median(models[cell], reachable[cell], {sid: v[0] for sid, v in measured.items()},
                                 shipped_ref.cells[cell], shipped_ref.header["leakage_power_unit"])
         print(f"{cell}_median_pct = {cm.median_pct:.3f}")
         if compare.misses_kit_median(cell, cm.median_pct, limit):
@@ -73,70 +96,82 @@ def characterize(args, argv) -> int:
 
     command = command_line("characterize", argv)
     out = Path(args.out)
-    written = []
+    unwritten: dict[str, list[str]] = {}
     for c in corners:
+        lacking = [f"{cell} at {name} {why}" for (cell, name), why in unusable.items() if name in (c.name, ref.name)]
+        if lacking:
+            print(f"not written: both files at {c.name}; state tables not present and current: {'; '.join(lacking)}")
+            for cell in cells:
+                unwritten.setdefault(cell, []).append(f"{c.name} (tables of other cells missing or stale)")
+            continue
         shipped = (kitmod.read_shipped(kit.lib_path(c.name), [])
                    if c.name in shipped_corners and c.name != REFERENCE else shipped_ref)
         header = liberty.header_from_shipped(shipped, c)
         good, notes = [], []
-        for cell in cells:
-            run = runs[(cell, c.name)]
-            if not run.ok:
-                first = next(iter(run.failures.values()), "not every state measured")
-                notes.append(f"left out: {kitmod.full_name(cell)}: {len(run.failures)} state(s) failed; first: {first}")
+        for cell in BUILT_CELLS:
+            table = tables[(cell, c.name)]
+            measured, failures = table.values(reachable[cell])
+            if failures:
+                first = next(iter(failures.values()))
+                notes.append(f"left out: {kitmod.full_name(cell)}: {len(failures)} state(s) failed; first: {first}")
+                if cell in cells:
+                    unwritten.setdefault(cell, []).append(f"{c.name} ({len(failures)} state(s) failed)")
                 continue
-            w = probability.weights(models[cell], run.reachable, probs)
-            states = [liberty.WrittenState(s.when, run.measured[s.id].power_w, dict(run.measured[s.id].currents))
-                      for s in run.reachable]
-            clp = sum(w[s.id] * run.measured[s.id].power_w for s in run.reachable)
-            good.append(liberty.WrittenCell(kitmod.full_name(cell), areas[cell], shipped_ref.cells[cell], states, clp))
-        if probs:
-            notes.append("input probabilities: " + ", ".join(f"{k}={v:g}" for k, v in sorted(probs.items())))
+            given = table.probabilities
+            w = probability.weights(models[cell], reachable[cell], given)
+            states = [liberty.WrittenState(s.when, *measured[s.id]) for s in reachable[cell]]
+            clp = sum(w[s.id] * measured[s.id][0] for s in reachable[cell])
+            good.append(liberty.WrittenCell(kitmod.full_name(cell), kitmod.cell_area(kit, cell), shipped_ref.cells[cell],
+                                            states, clp))
+            if given:
+                notes.append(f"input probabilities of {kitmod.full_name(cell)}: "
+                             + ", ".join(f"{k}={v:g}" for k, v in sorted(given.items())))
         released = [wc for wc in good if kitmod.short_name(wc.name) not in held]
         held_notes = [f"left out: {kitmod.full_name(cell)}: {why}" for cell, why in held.items()]
-        files = [(out / CHARACTERISED / lib_name(c.name), good,
-                  notes + ["Characterised, not released: it also holds the cells that the released file leaves "
-                           "out for their kit median."]),
-                 (out / RELEASED / lib_name(c.name), released, notes + held_notes)]
-        for path, cells_in, file_notes in files:
+        for kind, cells_in, file_notes in (
+                (CHARACTERISED, good, notes + ["Characterised, not released: it also holds the cells that the "
+                                                "released file leaves out for their kit median."]),
+                (RELEASED, released, notes + held_notes)):
+            path = out / kind / lib_name(c.name)
             liberty.write_library(path, header, cells_in, command, file_notes)
-            written.append((path, len(cells_in), file_notes))
-    for path, n, file_notes in written:
-        print(f"wrote {path} ({n} cells)")
-        for note in file_notes:
-            if note.startswith("left out"):
-                print(f"  {note}")
+            print(f"wrote {path} ({len(cells_in)} cells)")
+            for note in file_notes:
+                if note.startswith("left out"):
+                    print(f"  {note}")
+    if unwritten:
+        print("not written: " + "; ".join(f"{cell} at {', '.join(where)}" for cell, where in unwritten.items()))
+        return 1
     return 0
+
+
+def table_path(build: Path, corner: str, cell: str) -> Path:
+    return build / "results" / corner / f"{cell}.csv"
 
 
 # ---------------------------------------------------------------- kit-median
 
-def _state_table(folder: Path, cell: str) -> dict[str, dict]:
-    """State id -> the device breakdown (GIDL current, dominant device) of one cell's run; None
-    for a state written from its settled transient, which has no solved op to break down."""
-    path = folder / f"{cell}.csv"
-    if not path.exists():
-        raise InputError(f"missing state table {path}: the dominant devices come from it")
-    with open(path, newline="") as f:
-        rows = list(csv.DictReader(f))
-    out = {}
-    for r in rows:
-        if set(results.TABLE_FIELDS) - set(r):
-            raise InputError(f"{path} does not parse: missing columns")
+def _state_table(folder: Path, cell: str) -> tuple[dict[str, dict | None], int]:
+    """(state id -> the device breakdown (GIDL current, dominant device) of one cell's run, the
+    count of failed states). A state written from its settled transient has no solved op to
+    break down, so its breakdown is None."""
+    table = results.read_table(folder / f"{cell}.csv")
+    out, failed = {}, 0
+    for sid, r in table.rows.items():
         if r["failure"]:
+            failed += 1
             continue
         if r["written_from"] not in measure.WRITTEN_FROM:
-            raise InputError(f"{path} does not parse: {r['state']} written from {r['written_from']!r}")
+            raise InputError(f"{table.path} does not parse: {r['state']} written from {r['written_from']!r}")
         if r["written_from"] == "transient":
-            out[r["state"]] = None
+            out[sid] = None
             continue
         try:
-            out[r["state"]] = {"gidl": float(r["GIDL_A"]),
-                               "dominant": (r["dominant_device"], r["dominant_model"], r["dominant_mechanism"],
-                                            float(r["dominant_A"]))}
+            out[sid] = {"gidl": float(r["GIDL_A"]),
+                        "dominant": (r["dominant_device"], r["dominant_model"], r["dominant_mechanism"],
+                                     float(r["dominant_A"]))}
         except ValueError:
-            raise InputError(f"{path} does not parse: a number of {r['state']}") from None
-    return out
+            raise InputError(f"{table.path} does not parse: a number of {r['state']}") from None
+    return out, failed
 
 
 def _medians(path: Path, cells: dict, shipped) -> dict[str, tuple]:
@@ -159,15 +194,25 @@ def kit_median(args, argv) -> int:
     read = {p: liberty.read_library(p)[1] for p in (characterised, released)}
     if not read[characterised]:
         raise InputError(f"{characterised} holds no cell")
+    extra = sorted(set(read[released]) - set(read[characterised]))
+    if extra:
+        raise InputError(f"{released} holds {', '.join(extra)}, which {characterised} lacks")
     shipped = kitmod.read_shipped(kit.lib_path(REFERENCE), list(dict.fromkeys([*read[characterised], *read[released]])))
+
+    medians = _medians(characterised, read[characterised], shipped)
+    in_released = _medians(released, read[released], shipped)
+
+    # Every cell of the configuration is in the characterised file, or its state table says why
+    # not: the reports are never made from part of the library.
+    tables = {cell: _state_table(Path(args.results), cell) for cell in BUILT_CELLS}
+    partial = [cell for cell in BUILT_CELLS if cell not in read[characterised] and not tables[cell][1]]
+    if partial:
+        raise InputError(f"{characterised} lacks {', '.join(partial)}, whose state tables show no failure: "
+                         "a file of part of the library")
     command = command_line("kit-median", argv)
     found = []
-    for cell, (cm, _model, reachable, impossible, power, currents, clp) in _medians(
-            characterised, read[characterised], shipped).items():
-        found.append((cm, power, currents, clp, impossible,
-                      _state_table(Path(args.results), cell),
-                      {s.id: s.when for s in reachable}))
-    in_released = _medians(released, read[released], shipped)
+    for cell, (cm, _model, reachable, impossible, power, currents, clp) in medians.items():
+        found.append((cm, power, currents, clp, impossible, tables[cell][0], {s.id: s.when for s in reachable}))
     gated = [c for c in in_released if c in compare.UC1_CELLS]
     over = [f"{c} ({in_released[c][0].median_pct:.1f} %)" for c in gated
             if compare.misses_kit_median(c, in_released[c][0].median_pct, args.limit_pct)]
@@ -200,6 +245,18 @@ class _Parser(argparse.ArgumentParser):
         raise InputError(message)
 
 
+def _positive(kind):
+    def parse(text: str):
+        try:
+            value = kind(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+        if not value > 0:
+            raise argparse.ArgumentTypeError(f"{text!r} is not positive")
+        return value
+    return parse
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     ap = _Parser(prog="leakwatch", description="Per-state leakage of sky130 hd cells in ngspice, written as Liberty.")
@@ -209,13 +266,13 @@ def main(argv: list[str] | None = None) -> int:
     ch.add_argument("--corner", action="append", help=f"e.g. {REFERENCE} (repeatable)")
     ch.add_argument("--cell", action="append", help="short cell name, e.g. dlxtn_2 (repeatable)")
     ch.add_argument("--probability", action="append", help="PIN=P, the probability that an input is 1")
-    ch.add_argument("--limit-pct", type=float, default=None,
+    ch.add_argument("--limit-pct", type=_positive(float), default=None,
                     help="kit median limit (default: kit_median_limit_pct of signoff/leakwatch.limits.toml)")
-    ch.add_argument("--jobs", type=int, default=None, help="workers (default: one a core)")
+    ch.add_argument("--jobs", type=_positive(int), default=None, help="workers (default: one a core)")
     ch.add_argument("--build", default="build")
     ch.add_argument("--out", default="build/lib")
     km = sub.add_parser("kit-median", help="kit median of the characterised and the released tt file")
-    km.add_argument("--limit-pct", type=float, required=True)
+    km.add_argument("--limit-pct", type=_positive(float), required=True)
     km.add_argument("--characterised", default=f"build/lib/{CHARACTERISED}/{lib_name(REFERENCE)}")
     km.add_argument("--released", default=f"build/lib/{RELEASED}/{lib_name(REFERENCE)}")
     km.add_argument("--results", default=f"build/results/{REFERENCE}", help="the state tables, one a cell")

@@ -73,15 +73,17 @@ class Kit:
 
 def open_kit(name: str = DEFAULT_KIT) -> Kit:
     root_env = os.environ.get("PDK_ROOT")
-    if not root_env:
+    if root_env is None:
         raise InputError("PDK_ROOT is not set; the kit is found through it")
+    if not root_env.strip():
+        raise InputError("PDK_ROOT is empty; the kit is found through it")
     root = Path(root_env) / name
     if not root.is_dir():
-        raise InputError(f"kit {name!r} not found under $PDK_ROOT")
+        raise InputError(f"kit {name!r} not found under $PDK_ROOT ({root_env})")
     kit = Kit(name, root)
     for need in (kit.models, kit.spinit, kit.netlist, kit.lef, kit.hd / "lib"):
         if not need.exists():
-            raise InputError(f"kit {name!r} lacks {need.relative_to(root)}")
+            raise InputError(f"kit {name!r} lacks {need.relative_to(root)} (under {root})")
     return kit
 
 
@@ -137,6 +139,24 @@ def list_corners(kit: Kit) -> tuple[dict[str, Corner], list[str]]:
         if abs(v - c.vdd) > 1e-6 or abs(t - c.temp) > 1e-6:
             raise InputError(f"{path.name}: header says {v} V, {t} C; the name says {c.vdd} V, {c.temp} C")
     return corners, skipped
+
+
+def check_corner(corner: Corner, shipped: dict[str, Corner]) -> Corner:
+    """A shipped corner, or a point of a process section inside the box that the shipped
+    corners span in supply and temperature; anything else is bad input."""
+    if corner.name in shipped:
+        return corner
+    if not shipped:
+        raise InputError("the kit ships no corner, so no box of supply and temperature")
+    vdds = [c.vdd for c in shipped.values()]
+    temps = [c.temp for c in shipped.values()]
+    if not min(vdds) - 1e-9 <= corner.vdd <= max(vdds) + 1e-9:
+        raise InputError(f"corner {corner.name}: {corner.vdd:g} V lies outside the shipped "
+                         f"{min(vdds):g} to {max(vdds):g} V")
+    if not min(temps) - 1e-9 <= corner.temp <= max(temps) + 1e-9:
+        raise InputError(f"corner {corner.name}: {corner.temp:g} C lies outside the shipped "
+                         f"{min(temps):g} to {max(temps):g} C")
+    return corner
 
 
 # ---------------------------------------------------------------- netlist and area

@@ -242,5 +242,12 @@ def read_library(path: Path) -> tuple[dict, dict[str, ReadCell]]:
                     raise InputError(f"{path.name}: {name} when {w!r}: pg_current {_s(p.args[0])} has no value")
                 pins[_s(p.args[0])] = float(p["value"]) * amp
             currents[w] = pins
+        if set(currents) != set(power):
+            odd = sorted(set(currents) ^ set(power))
+            raise InputError(f"{path.name}: {name} when {odd[0]!r} has leakage_power or leakage_current, not both")
+        for w, pins in currents.items():
+            if set(pins) != set(PG_ORDER):
+                raise InputError(f"{path.name}: {name} when {w!r}: pg_current of {', '.join(sorted(pins)) or 'no pin'}, "
+                                 f"not of {', '.join(PG_ORDER)}")
         cells[kitmod.short_name(name)] = ReadCell(name, float(clp) * pw, power, currents, g)
     return header, cells

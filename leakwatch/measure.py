@@ -62,6 +62,7 @@ def _need(fields: dict, keys: list[str], label: str):
 class Transient:
     hold: float
     tend: float
+    points: int
     currents: dict          # pg pin -> A at t_hold, signed into the cell
     moves: dict             # pg pin -> change from t_hold/10 to t_hold
     inputs: dict            # input pin -> A at t_hold
@@ -75,7 +76,7 @@ class Transient:
 
 def transient(fields: dict, nodes: list[str], pins: list[str], label: str) -> Transient:
     """A STATE line's fields; `nodes` in the order of its v<k> fields."""
-    keys = ["hold", "tend", "t_early", "t_end"] + [f"i_{p.lower()}" for p in PG_PINS] + \
+    keys = ["hold", "tend", "points", "t_early", "t_end"] + [f"i_{p.lower()}" for p in PG_PINS] + \
         [f"di_{p.lower()}" for p in PG_PINS] + [f"iin_{p.lower()}" for p in pins] + \
         [f"v{k}" for k in range(len(nodes))]
     _need(fields, keys, label)
@@ -85,7 +86,7 @@ def transient(fields: dict, nodes: list[str], pins: list[str], label: str) -> Tr
         raise InputError(f"{label}: the hold was sampled at {fields['t_early']:g} and {fields['t_end']:g} s, "
                          f"not at t_hold/10 and t_hold = {hold:g} s")
     return Transient(
-        hold, fields["tend"],
+        hold, fields["tend"], int(fields["points"]),
         {p: fields[f"i_{p.lower()}"] for p in PG_PINS},
         {p: fields[f"di_{p.lower()}"] for p in PG_PINS},
         {p: fields[f"iin_{p.lower()}"] for p in pins},
@@ -210,6 +211,7 @@ class Measured:
     when: str
     vdd: float
     hold: float
+    points: int             # time points of the transient
     written_from: str       # "op": the confirmed op; "transient": the settled transient
     currents: dict          # pg pin -> A as written, signed into the cell
     tran_currents: dict     # at t_hold
@@ -328,7 +330,7 @@ def evaluate(*, ids: tuple, vdd: float, tran: Transient | None, tran_errors: lis
     if source == "op":
         entries = mechanisms(op.op, devices, volts, vdd)
         extra = {"dominant": dominant(entries), "gidl": sum(a for _n, m, a in entries if m == "GIDL")}
-    return Measured(cell, corner, state, when, vdd, tran.hold, source, written, dict(tran.currents),
+    return Measured(cell, corner, state, when, vdd, tran.hold, tran.points, source, written, dict(tran.currents),
                     tran.early, dict(op.op.currents) if op.solved else None,
                     dict(op.tight.currents) if op.solved else None, op.note or "",
                     floor(written), resid, bound, extra)

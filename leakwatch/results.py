@@ -1,12 +1,19 @@
 from __future__ import annotations
 
 import csv
+import hashlib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit as kitmod
 from . import cellmodel, measure, sequences, spice, states
-from .errors import RunFailure
+from .errors import InputError, RunFailure
+
+# The code and templates whose change can move a written value: a table made by other code is
+# not current.
+MEASUREMENT_CODE = ("leakwatch/measure.py", "leakwatch/spice.py", "leakwatch/sequences.py", "leakwatch/results.py",
+                    "decks/state_loop.sp", "decks/state_block.sp", "decks/op_check.sp", "decks/op_point.sp")
+CURRENT_KEYS = ("netlist_sha256", "options", "measurement_digest")
 
 
 @dataclass
@@ -66,6 +73,9 @@ def run_round(pool: spice.Pool, setups: list[spice.CellSetup], todo: dict, hold:
         for b in chunk:
             label = f"{setup.cell} {b.state.when} at {b.corner.name}"
             errors = out.errors.get(b.tag, [])
+            if any("condition met" in e for e in errors):
+                errors = [f"the transient stopped at its limit of {spice.MAX_POINTS} time points "
+                          f"({setup.cell}, section {b.corner.process}, state {b.state.id})"]
             fields = out.lines.get(("STATE", b.tag))
             if fields is None and not errors:
                 errors = ["the session printed no STATE line for it"]
@@ -192,7 +202,7 @@ def _pins(prefix: str) -> list[str]:
     return [f"{prefix}_{p}_A" for p in measure.PG_PINS]
 
 
-TABLE_FIELDS = (["cell", "corner", "state", "when", "hold_s", "written_from"] + _pins("I") +
+TABLE_FIELDS = (["cell", "corner", "state", "when", "hold_s", "points", "written_from"] + _pins("I") +
                 ["power_W"] + _pins("tran") + _pins("tran10") + _pins("op") +
                 ["tight_difference_A", "op_note", "floor_A", "kcl_residual_A", "gmin_bound_A", "GIDL_A",
                  "dominant_device", "dominant_model", "dominant_mechanism", "dominant_A", "failure"])
@@ -202,12 +212,31 @@ def _amps(currents: dict | None) -> list[str]:
     return [f"{currents[p]:.6g}" if currents else "" for p in measure.PG_PINS]
 
 
-def write_table(run: CellRun, path: Path, labels: dict):
-    """One cell's states at one corner (CSV), written whole to a temporary name and renamed.
-    `labels` maps each device of the netlist to its model and width."""
+def measurement_digest() -> str:
+    digest = hashlib.sha256()
+    for rel in MEASUREMENT_CODE:
+        digest.update(rel.encode() + b"\0" + (spice.ROOT / rel).read_bytes())
+    return digest.hexdigest()
+
+
+def stamp(setup: spice.CellSetup, options: str, probabilities: dict | None = None) -> dict:
+    """What a state table was made from: the netlist, the options and the measurement code, and
+    the input probabilities that the cell's weights take."""
+    given = {p: v for p, v in (probabilities or {}).items() if p in setup.model.inputs}
+    return {"netlist_sha256": hashlib.sha256(setup.netlist.read_bytes()).hexdigest(), "options": options,
+            "measurement_digest": measurement_digest(),
+            "probabilities": " ".join(f"{p}={v:g}" for p, v in sorted(given.items()))}
+
+
+def write_table(run: CellRun, path: Path, labels: dict, made_from: dict):
+    """One cell's states at one corner (CSV after `# key: value` lines of its stamp), written
+    whole to a temporary name and renamed. `labels` maps each device of the netlist to its model
+    and width."""
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".tmp")
     with open(tmp, "w", newline="") as f:
+        for key in (*CURRENT_KEYS, "probabilities"):
+            f.write(f"# {key}: {made_from[key]}\n")
         w = csv.writer(f)
         w.writerow(TABLE_FIELDS)
         for s in run.reachable:
@@ -223,8 +252,70 @@ def write_table(run: CellRun, path: Path, labels: dict):
             if "dominant" in m.extra:
                 dev, mech, amps = m.extra["dominant"]
                 breakdown = [f"{m.extra['gidl']:.6g}", dev, labels[dev], mech, f"{amps:.6g}"]
-            w.writerow([run.cell, run.corner, s.id, s.when, f"{m.hold:g}", m.written_from] + _amps(m.currents) +
+            w.writerow([run.cell, run.corner, s.id, s.when, f"{m.hold:g}", m.points, m.written_from] + _amps(m.currents) +
                        [f"{m.power_w:.6g}"] + _amps(m.tran_currents) + _amps(m.tran_early) + _amps(m.op_currents) +
                        [tight, m.op_note, f"{m.floor:.3g}", f"{m.kcl_residual:.3g}", f"{m.gmin_bound:.3g}"] +
                        breakdown + [""])
     tmp.replace(path)
+
+
+@dataclass
+class Table:
+    path: Path
+    made_from: dict         # the stamp lines
+    rows: dict              # state id -> row
+
+    def stale(self, now: dict) -> list[str]:
+        """The keys of the stamp that differ from what the run uses now."""
+        return [k for k in CURRENT_KEYS if self.made_from.get(k) != now[k]]
+
+    @property
+    def probabilities(self) -> dict[str, float]:
+        text = self.made_from.get("probabilities", "")
+        return {p: float(v) for p, v in (item.split("=") for item in text.split())}
+
+    def values(self, reachable: list) -> tuple[dict, dict]:
+        """({state id: (W, {pg: A})} of the measured states, {state id: failure})."""
+        measured, failures = {}, {}
+        for s in reachable:
+            row = self.rows.get(s.id)
+            if row is None:
+                raise InputError(f"{self.path} lacks state {s.when}")
+            if row["failure"]:
+                failures[s.id] = row["failure"]
+                continue
+            try:
+                measured[s.id] = (float(row["power_W"]), {p: float(row[f"I_{p}_A"]) for p in measure.PG_PINS})
+            except ValueError:
+                raise InputError(f"{self.path} does not parse: a number of {s.when}") from None
+        return measured, failures
+
+
+def read_table(path: Path) -> Table:
+    """A state table with its stamp; anything garbled is bad input."""
+    if not path.exists():
+        raise InputError(f"missing state table {path}")
+    lines = path.read_text().splitlines()
+    made_from = {}
+    while lines and lines[0].startswith("# "):
+        key, sep, value = lines.pop(0)[2:].partition(": ")
+        if not sep and not key.endswith(":"):
+            raise InputError(f"{path} does not parse: stamp line {key!r}")
+        made_from[key.rstrip(":")] = value
+    missing = [k for k in (*CURRENT_KEYS, "probabilities") if k not in made_from]
+    if missing:
+        raise InputError(f"{path} does not parse: its stamp lacks {', '.join(missing)}")
+    reader = csv.DictReader(lines)
+    if reader.fieldnames != TABLE_FIELDS:
+        raise InputError(f"{path} does not parse: its columns are not the state table's")
+    rows = {}
+    for row in reader:
+        if None in row or any(v is None for v in row.values()):
+            raise InputError(f"{path} does not parse: a row of {len(row)} fields")
+        rows[row["state"]] = row
+    table = Table(path, made_from, rows)
+    try:
+        table.probabilities
+    except ValueError:
+        raise InputError(f"{path} does not parse: probabilities {made_from['probabilities']!r}") from None
+    return table

@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
 OPTIONS_FILE = DECKS / "options.txt"
 MAX_BLOCKS = 120            # states a session
+MAX_POINTS = 20000          # time points a state's transient
 PG_SOURCES = ("vpwr", "vpb", "vnb", "vgnd")
 HOLD_SAMPLES = 50           # linearized hold: sample 5 is t_hold/10, sample 50 is t_hold
 
@@ -157,7 +158,7 @@ def loop_deck(setup: CellSetup, section: str, blocks: list[Block], options: str)
         frags.append(render(block_tpl, {
             "tag": b.tag, "when": b.state.when, "cell": setup.cell, "corner": b.corner.name,
             "state": b.state.id, "temp": num(b.corner.temp), "vdd": num(b.corner.vdd),
-            "alter_inputs": "\n".join(alters), "tstep": num(b.hold / HOLD_SAMPLES),
+            "alter_inputs": "\n".join(alters), "tstep": num(b.hold / HOLD_SAMPLES), "max_points": MAX_POINTS,
             "hold": num(b.hold), "lets": "\n".join(lets), "fields": " ".join(fields)}))
     sources = [f"V{pin.lower()} {pin.lower()} 0 PWL(0 0 {num(sequences.STEP_S)} 0)" for pin in pins]
     return render((DECKS / "state_loop.sp").read_text(), {
@@ -247,7 +248,8 @@ class SessionOutput:
     ended: bool
 
 
-_ERR = re.compile(r"(error|timestep too small|singular matrix|aborted|no convergence|not available)", re.I)
+_ERR = re.compile(r"(error|timestep too small|singular matrix|aborted|no convergence|not available|"
+                  r"condition met|simulation interrupted)", re.I)
 
 
 def parse_output(text: str, cell: str, kinds: tuple[str, ...]) -> SessionOutput:

@@ -46,11 +46,14 @@ def lib_listing():
 
 @pytest.fixture(scope="session")
 def tt_run(tmp_path_factory):
-    """`leakwatch characterize` of the built cells at tt_025C_1v80: its build folder and both files."""
+    """`leakwatch characterize` of the built cells at tt_025C_1v80 and tt_100C_1v80: its build
+    folder, both tt_025C_1v80 files and the state tables of each corner."""
     top = tmp_path_factory.mktemp("tt_run")
-    status = cli.main(["characterize", "--build", str(top / "build"), "--out", str(top / "lib"), "--jobs", "2"])
+    status = cli.main(["characterize", "--build", str(top / "build"), "--out", str(top / "lib"), "--jobs", "2",
+                       "--corner", "tt_025C_1v80", "--corner", "tt_100C_1v80"])
     assert status == 0
     name = cli.lib_name("tt_025C_1v80")
-    return {"build": top / "build", "characterised": top / "lib" / "characterised" / name,
+    return {"build": top / "build", "lib": top / "lib", "characterised": top / "lib" / "characterised" / name,
             "released": top / "lib" / "released" / name,
-            "results": top / "build" / "results" / "tt_025C_1v80"}
+            "results": top / "build" / "results" / "tt_025C_1v80",
+            "results_100C": top / "build" / "results" / "tt_100C_1v80"}

@@ -161,3 +161,51 @@ def test_kit_median_without_the_limit(capsys, folders, tmp_path):
 def test_kit_median_without_the_state_tables(capsys, folders, tmp_path, tt_run):
     fails_with_one_line(capsys, kit_median(tmp_path, tt_run["characterised"], tt_run["released"]), "state table")
     assert written(tmp_path / "reports") == []
+
+
+# ---------------------------------------------------------------- corners, counts and limits (R39, R41)
+
+@pytest.mark.parametrize("corner, names", [("tt_025C_9v99", ["9.99 V", "1.28 to 1.95 V"]),
+                                           ("tt_200C_1v80", ["200 C", "-40 to 100 C"]),
+                                           ("ss_n45C_1v28", ["-45 C", "-40 to 100 C"])])
+def test_corner_outside_the_shipped_box(capsys, folders, corner, names):
+    fails_with_one_line(capsys, characterize(folders, "--corner", corner, "--cell", "inv_1"), corner, *names)
+    build, out = folders
+    assert not build.exists() and not out.exists()          # no deck, no netlist
+
+
+@pytest.mark.parametrize("argv, name", [
+    (["--jobs", "0"], "--jobs"), (["--jobs", "-1"], "--jobs"),
+    (["--limit-pct", "0"], "--limit-pct"), (["--limit-pct", "-5"], "--limit-pct")])
+def test_count_or_limit_that_is_not_positive(capsys, folders, argv, name):
+    fails_with_one_line(capsys, characterize(folders, "--cell", "inv_1", *argv), name)
+
+
+@pytest.mark.parametrize("limit", ["0", "-5"])
+def test_kit_median_limit_that_is_not_positive(capsys, folders, tmp_path, limit):
+    argv = kit_median(tmp_path, CASES / "inv_1_garbled_when.lib")
+    argv[2] = limit
+    fails_with_one_line(capsys, argv, "--limit-pct", limit)
+
+
+def test_pdk_root_without_the_kit_names_the_path(capsys, folders, tmp_path, monkeypatch):
+    empty = tmp_path / "empty_pdk"
+    empty.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(empty))
+    fails_with_one_line(capsys, characterize(folders, "--cell", "inv_1"), str(empty))
+
+
+def test_empty_pdk_root(capsys, folders, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "")
+    fails_with_one_line(capsys, characterize(folders, "--cell", "inv_1"), "PDK_ROOT is empty")
+
+
+def test_transient_past_its_count_of_time_points_fails_by_name(capsys, folders, monkeypatch):
+    # inv_1 takes about 100 time points a state; a limit of 20 stops every transient
+    monkeypatch.setattr(spice, "MAX_POINTS", 20)
+    assert cli.main(characterize(folders, "--cell", "inv_1")) == 1
+    out = capsys.readouterr().out
+    assert out.strip().splitlines()[-1].startswith("not written: inv_1 at tt_025C_1v80")
+    build, _out = folders
+    table = (build / "results" / "tt_025C_1v80" / "inv_1.csv").read_text()
+    assert table.count("the transient stopped at its limit of 20 time points (inv_1, section tt, state s") == 2

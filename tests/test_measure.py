@@ -22,7 +22,7 @@ def one_line(exc) -> bool:
 
 # ---------------------------------------------------------------- result lines
 
-GOOD = ("STATE dlxtn_2 tt_025C_1v80 s01_1 hold=10 tend=10 t_early=1 t_end=10 i_vpwr=1.25E-12 "
+GOOD = ("STATE dlxtn_2 tt_025C_1v80 s01_1 hold=10 tend=10 points=120 t_early=1 t_end=10 i_vpwr=1.25E-12 "
         "di_vpwr=0 i_vpb=2.5e-14 di_vpb=0 i_vnb=-3e-14 di_vnb=0 i_vgnd=-1.245e-12 di_vgnd=0")
 
 
@@ -74,7 +74,7 @@ PORTS = {"VPWR": VDD, "VPB": VDD, "VGND": 0.0, "VNB": 0.0, "D": 0.0}
 
 
 def tran(**change) -> measure.Transient:
-    t = measure.Transient(10.0, 10.0, dict(CURRENTS), {p: 0.0 for p in measure.PG_PINS}, {"D": 0.0},
+    t = measure.Transient(10.0, 10.0, 120, dict(CURRENTS), {p: 0.0 for p in measure.PG_PINS}, {"D": 0.0},
                           {"q": VDD, "a": 0.5})
     for k, v in change.items():
         setattr(t, k, v)
@@ -299,6 +299,15 @@ def test_input_current_just_past_the_floor(factor, ok):
             judge(t)
 
 
+@pytest.mark.parametrize("large, small", [(-1e-14, 1e-20), (1e-14, -1e-20)])
+def test_input_check_takes_the_largest_magnitude_of_either_sign(large, small):
+    for inputs in ({"D": large, "GATE_N": small}, {"GATE_N": small, "D": large}):
+        t = tran(inputs=inputs)
+        assert measure.input_problem(t).startswith("input D draws")
+        with pytest.raises(NotSettled, match="input D draws"):
+            judge(t)
+
+
 # gmin bound: gmin x V(q) against 0.1 % of the supply current
 @pytest.mark.parametrize("factor, ok", [(0.99, True), (1.01, False)])
 def test_gmin_bound_just_past(factor, ok):
@@ -330,6 +339,16 @@ def test_stopped_early():
         judge(tran(tend=5.0))
 
 
+@pytest.mark.parametrize("shortfall, ok", [(0.99e-6, True), (1.01e-6, False)])
+def test_stopped_early_just_past_a_millionth_of_the_hold(shortfall, ok):
+    t = tran(tend=10.0 * (1 - shortfall))
+    if ok:
+        assert judge(t).written_from == "op"
+    else:
+        with pytest.raises(RunFailure, match="stopped early"):
+            judge(t)
+
+
 def test_missing_field_is_bad_input():
     f = measure.parse_line(GOOD, "STATE", "dlxtn_2")
     with pytest.raises(InputError, match="iin_d"):
@@ -340,6 +359,20 @@ def test_hold_sampled_elsewhere_is_bad_input():
     f = measure.parse_line(GOOD.replace("t_early=1", "t_early=2"), "STATE", "dlxtn_2")
     with pytest.raises(InputError, match="t_hold/10"):
         measure.transient(f, [], [], "dlxtn_2 s01_1")
+
+
+@pytest.mark.parametrize("name, at", [("t_end", 10.0), ("t_early", 1.0)])
+@pytest.mark.parametrize("offset, ok", [(0.99e-6, True), (1.01e-6, False)])
+def test_hold_sampled_just_past_a_millionth(name, at, offset, ok):
+    for sign in (1, -1):
+        line = GOOD.replace(f" {name}={at:g} ", f" {name}={at * (1 + sign * offset)!r} ")
+        assert line != GOOD
+        f = measure.parse_line(line, "STATE", "dlxtn_2")
+        if ok:
+            assert measure.transient(f, [], [], "dlxtn_2 s01_1").hold == 10.0
+        else:
+            with pytest.raises(InputError, match="t_hold/10"):
+                measure.transient(f, [], [], "dlxtn_2 s01_1")
 
 
 def test_dominant_device_in_both_orders():

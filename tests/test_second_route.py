@@ -1,4 +1,3 @@
-import csv
 import re
 import subprocess
 
@@ -55,10 +54,39 @@ quit
 """
 
 
+INV = """inv_1 !A at {corner}: one state, plain DC operating point
+.lib "{models}" tt
+.include "{netlist}"
+.options {options}
+.temp {temp}
+VPWR vpwr 0 {vdd}
+VPB vpb 0 {vdd}
+VGND vgnd 0 0
+VNB vnb 0 0
+VA a 0 0
+Xdut a vgnd vnb vpb vpwr y sky130_fd_sc_hd__inv_1
+.control
+set num_threads=1
+op
+let ivpwr = -i(vpwr)
+let ivpb = -i(vpb)
+let ivnb = -i(vnb)
+let ivgnd = -i(vgnd)
+print ivpwr ivpb ivnb ivgnd v(y)
+quit
+.endc
+.end
+"""
+
+
+def state_row(folder, cell: str, when: str) -> dict:
+    """One state's row of a cell's state table."""
+    return next(r for r in results.read_table(folder / f"{cell}.csv").rows.values() if r["when"] == when)
+
+
 def nand2_row(tt_run, when: str) -> dict:
     """The written run's row of one nand2_1 state."""
-    with open(tt_run["results"] / "nand2_1.csv", newline="") as f:
-        return next(r for r in csv.DictReader(f) if r["when"] == when)
+    return state_row(tt_run["results"], "nand2_1", when)
 
 
 @pytest.fixture(scope="module")
@@ -146,3 +174,40 @@ def test_inv_1_off_nfet_at_minus_40_c(cold, corner):
     # carry the default saturation current; the extraction's read below 1 fA
     tran, _op = cold[("inv_1", corner)]
     assert 0 < tran.currents["VPWR"] < 1e-15
+
+
+# ---------------------------------------------------------------- temperature
+# inv_1 !A is the off nfet's channel current, which grows by decades from 25 C to 100 C
+
+INV_CORNERS = {"tt_025C_1v80": "results", "tt_100C_1v80": "results_100C"}
+
+
+@pytest.fixture(scope="module")
+def inv_1_by_hand(sky130, tt_run, tmp_path_factory):
+    """corner -> the hand deck's prints for inv_1 !A, on the extracted netlist of the written run."""
+    netlist = tt_run["build"] / "netlists" / "sky130_fd_sc_hd__inv_1.spice"
+    assert re.search(r"^\.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\s*$", netlist.read_text(), re.M)
+    out = {}
+    for name in INV_CORNERS:
+        corner = kit.parse_corner(name)
+        run = tmp_path_factory.mktemp(name)
+        (run / ".spiceinit").write_text(sky130.spinit.read_text())
+        out[name] = ngspice_prints(run / "hand.sp", INV.format(
+            corner=name, models=sky130.models, netlist=netlist, options=spice.options_text(),
+            temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}"))
+    return out
+
+
+@pytest.mark.parametrize("corner", list(INV_CORNERS))
+def test_inv_1_against_a_hand_deck_at_its_temperature(tt_run, inv_1_by_hand, corner):
+    vals = inv_1_by_hand[corner]
+    row = state_row(tt_run[INV_CORNERS[corner]], "inv_1", "!A")
+    assert vals["v(y)"] > 1.7
+    assert row["written_from"] == "op"
+    floor = float(row["floor_A"])
+    for pg, key in (("VPWR", "ivpwr"), ("VPB", "ivpb"), ("VNB", "ivnb"), ("VGND", "ivgnd")):
+        assert measure.agrees(vals[key], float(row[f"I_{pg}_A"]), 0.01, floor), (pg, vals[key], row[f"I_{pg}_A"])
+
+
+def test_inv_1_hand_deck_leaks_ten_times_more_at_100_c(inv_1_by_hand):
+    assert inv_1_by_hand["tt_100C_1v80"]["ivpwr"] >= 10 * inv_1_by_hand["tt_025C_1v80"]["ivpwr"] > 0

@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-import csv
 import re
 import tomllib
 from pathlib import Path
@@ -23,8 +22,7 @@ def value(text: str, group: str, cell: str, when: str) -> float:
 
 
 def table(tt_run, cell: str) -> dict:
-    with open(tt_run["results"] / f"{cell}.csv", newline="") as f:
-        return {r["when"]: r for r in csv.DictReader(f)}
+    return {r["when"]: r for r in results.read_table(tt_run["results"] / f"{cell}.csv").rows.values()}
 
 
 # ---------------------------------------------------------------- the files of one run
@@ -108,11 +106,18 @@ def test_options_equal_the_signoff_configuration():
 
 # ---------------------------------------------------------------- release rule (R13, R16, R19)
 
+class Scales(dict):
+    """cell -> factor on the kit's tt values; `failing` holds (cell, corner) pairs whose first
+    state fails."""
+    failing: set
+
+
 @pytest.fixture
 def fake_characterize(monkeypatch, shipped_tt):
     """results.characterize replaced by every state at `scale[cell]` times the kit's tt value,
     at every corner asked for: the release rule alone, with no simulation."""
-    scale = {}
+    scale = Scales()
+    scale.failing = set()
 
     def run(pool, setups, corners, holds=measure.HOLDS, options=None):
         runs = {}
@@ -126,9 +131,13 @@ def fake_characterize(monkeypatch, shipped_tt):
                     p = scale[setup.cell] * next(v for e, v in shipped if e.eval(env))
                     i = p / c.vdd
                     cur = {"VPWR": 0.1 * i, "VPB": 0.9 * i, "VNB": 0.0, "VGND": -i}
-                    run.measured[s.id] = measure.Measured(setup.cell, c.name, s.id, s.when, c.vdd, 10.0, "op", cur,
+                    run.measured[s.id] = measure.Measured(setup.cell, c.name, s.id, s.when, c.vdd, 10.0, 190, "op", cur,
                                                           cur, cur, cur, cur, "", 1e-3 * i, 0.0, 0.0,
                                                           {"dominant": ("X0", "GIDL", 0.5 * i), "gidl": 0.9 * i})
+                if (setup.cell, c.name) in scale.failing:
+                    first = reachable[0].id
+                    del run.measured[first]
+                    run.failures[first] = f"state not reached: {setup.cell} made up at {c.name}"
                 runs[(setup.cell, c.name)] = run
         return runs
 
@@ -265,3 +274,130 @@ def test_garbled_leakage_current_is_bad_input(tt_run, tmp_path, cut, match):
     path.write_text(bad)
     with pytest.raises(InputError, match=match):
         liberty.read_library(path)
+
+
+# ---------------------------------------------------------------- runs of part of the library (R40)
+
+def characterize(tmp_path, *extra: str) -> list[str]:
+    return ["characterize", "--build", str(tmp_path / "b"), "--out", str(tmp_path / "lib"), "--limit-pct", "25",
+            *extra]
+
+
+def last_line(text: str) -> str:
+    return text.strip().splitlines()[-1]
+
+
+def cells_in(path: Path) -> set:
+    return set(liberty.read_library(path)[1])
+
+
+def test_run_of_one_cell_keeps_the_others_in_the_file(fake_characterize, tmp_path, capsys):
+    fake_characterize.update({"dlxtn_2": 1.5, "inv_1": 1.0, "nand2_1": 2.0})
+    assert cli.main(characterize(tmp_path)) == 0
+    fake_characterize["inv_1"] = 3.0
+    assert cli.main(characterize(tmp_path, "--cell", "inv_1")) == 0
+    path = tmp_path / "lib" / "characterised" / cli.lib_name(TT)
+    assert cells_in(path) == {"dlxtn_2", "inv_1", "nand2_1"}
+    _h, read = liberty.read_library(path)
+    assert read["inv_1"].power["A"] == pytest.approx(3.0 * 10.46e-12, rel=1e-3)      # refreshed
+    assert read["nand2_1"].power["A&B"] == pytest.approx(2.0 * 7.942e-12, rel=1e-3)  # kept
+
+
+def test_run_of_one_cell_in_a_new_folder_writes_no_file(fake_characterize, tmp_path, capsys):
+    fake_characterize.update({"dlxtn_2": 1.5, "inv_1": 1.0, "nand2_1": 2.0})
+    assert cli.main(characterize(tmp_path, "--cell", "inv_1")) == 1
+    out = capsys.readouterr().out
+    assert "dlxtn_2 at tt_025C_1v80 missing" in out and "nand2_1 at tt_025C_1v80 missing" in out
+    assert last_line(out).startswith("not written: inv_1 at tt_025C_1v80")
+    assert not (tmp_path / "lib").exists()
+    assert (tmp_path / "b" / "results" / TT / "inv_1.csv").exists()
+
+
+def test_stale_table_stops_the_file(fake_characterize, tmp_path, capsys):
+    fake_characterize.update({"dlxtn_2": 1.5, "inv_1": 1.0, "nand2_1": 2.0})
+    assert cli.main(characterize(tmp_path)) == 0
+    table = tmp_path / "b" / "results" / TT / "dlxtn_2.csv"
+    text = table.read_text()
+    table.write_text(re.sub(r"^# netlist_sha256: \w+", "# netlist_sha256: 0", text, flags=re.M))
+    lib = tmp_path / "lib" / "characterised" / cli.lib_name(TT)
+    before = lib.read_text()
+    capsys.readouterr()
+    assert cli.main(characterize(tmp_path, "--cell", "inv_1")) == 1
+    out = capsys.readouterr().out
+    assert "dlxtn_2 at tt_025C_1v80 stale (netlist_sha256)" in out
+    assert last_line(out).startswith("not written: inv_1")
+    assert lib.read_text() == before
+
+
+def test_failing_requested_cell_exits_1_and_is_named_last(fake_characterize, tmp_path, capsys):
+    fake_characterize.update({"dlxtn_2": 1.5, "inv_1": 1.0, "nand2_1": 2.0})
+    fake_characterize.failing.add(("nand2_1", "ss_n40C_1v28"))
+    assert cli.main(characterize(tmp_path, "--corner", TT, "--corner", "ss_n40C_1v28")) == 1
+    out = capsys.readouterr().out
+    assert last_line(out) == "not written: nand2_1 at ss_n40C_1v28 (1 state(s) failed)"
+    assert cells_in(tmp_path / "lib" / "characterised" / cli.lib_name("ss_n40C_1v28")) == {"dlxtn_2", "inv_1"}
+
+
+def test_probability_reaches_the_written_cell_leakage_power(fake_characterize, tmp_path):
+    # dlxtn_2 with P(GATE_N) = 0.9 and P(D) = 0.5: GATE_N low forces Q, 0.05 each; GATE_N high
+    # leaves Q free at P(Q) = P(D) = 0.5, 0.9 x 0.5 x 0.5 = 0.225 each
+    fake_characterize.update({"dlxtn_2": 1.5, "inv_1": 1.0, "nand2_1": 2.0})
+    assert cli.main(characterize(tmp_path)) == 0
+    assert cli.main(characterize(tmp_path, "--cell", "dlxtn_2", "--probability", "GATE_N=0.9")) == 0
+    text = (tmp_path / "lib" / "characterised" / cli.lib_name(TT)).read_text()
+    p = {w: value(text, "leakage_power", "dlxtn_2", w) for w in DLXTN_2}
+    by_hand = 0.05 * (p["!D&!GATE_N"] + p["D&!GATE_N"]) + \
+        0.225 * (p["!D&GATE_N&!Q"] + p["!D&GATE_N&Q"] + p["D&GATE_N&!Q"] + p["D&GATE_N&Q"])
+    body = text[text.index('cell ("sky130_fd_sc_hd__dlxtn_2")'):]
+    clp = float(re.search(r"cell_leakage_power : ([-0-9.eE+]+);", body).group(1))
+    assert clp == pytest.approx(by_hand, rel=1e-5)
+    assert clp != pytest.approx(sum(p.values()) / 6, rel=1e-3)          # not the default weights
+    assert "input probabilities of sky130_fd_sc_hd__dlxtn_2: GATE_N=0.9" in text
+
+
+def test_kit_median_refuses_a_file_of_part_of_the_library(tt_run, tmp_path, capsys):
+    # the characterised file with dlxtn_2 cut out, while its state table shows no failure
+    text = tt_run["characterised"].read_text()
+    start = text.index('    cell ("sky130_fd_sc_hd__dlxtn_2")')
+    end = text.index('    cell ("', start + 10)
+    part = tmp_path / "part.lib"
+    part.write_text(text[:start] + text[end:])
+    argv = ["kit-median", "--limit-pct", "25", "--characterised", str(part), "--released", str(tt_run["released"]),
+            "--results", str(tt_run["results"]), "--reports", str(tmp_path / "r")]
+    assert cli.main(argv) == 2
+    assert "lacks dlxtn_2" in capsys.readouterr().err
+    assert not (tmp_path / "r").exists()
+
+
+@pytest.mark.parametrize("cut", ["pg_current", "leakage_current"])
+def test_kit_median_checks_the_whole_file_before_a_report(tt_run, tmp_path, capsys, cut):
+    text = tt_run["characterised"].read_text()
+    if cut == "pg_current":
+        bad = re.sub(r'\n\s*pg_current \("VNB"\) \{\s*value : [-0-9.eE+]+;\s*\}', "", text, count=1)
+    else:
+        bad = re.sub(r'\n\s*leakage_current \(\) \{\s*when : "A&B";.*?\n        \}', "", text, count=1,
+                     flags=re.S)
+    assert bad != text
+    path = tmp_path / "bad.lib"
+    path.write_text(bad)
+    argv = ["kit-median", "--limit-pct", "25", "--characterised", str(path), "--released", str(path),
+            "--results", str(tt_run["results"]), "--reports", str(tmp_path / "r")]
+    assert cli.main(argv) == 2
+    err = capsys.readouterr()
+    assert "bad.lib" in err.err and "_median_pct" not in err.out
+    assert not (tmp_path / "r").exists()
+
+
+@pytest.mark.parametrize("cut, match", [
+    (lambda t: re.sub(r"^# options: .*\n", "", t, flags=re.M), "stamp lacks options"),
+    (lambda t: t.replace(",written_from,", ",written,", 1), "columns"),
+    (lambda t: re.sub(r"^(dlxtn_2,tt_025C_1v80,s11_1,.*),[^,]*$", r"\1", t, count=1, flags=re.M), "a row of"),
+])
+def test_garbled_state_table_is_bad_input(tt_run, tmp_path, cut, match):
+    text = (tt_run["results"] / "dlxtn_2.csv").read_text()
+    bad = cut(text)
+    assert bad != text
+    path = tmp_path / "dlxtn_2.csv"
+    path.write_text(bad)
+    with pytest.raises(InputError, match=match):
+        results.read_table(path)

@@ -26,5 +26,35 @@ library ("leakwatch_sky130_fd_sc_hd__tt_025C_1v80") {
             related_pg_pin : "VPWR";
             value : 0.0018;
         }
+        leakage_current () {
+            when : "!A";
+            pg_current ("VPWR") {
+                value : 1e-10;
+            }
+            pg_current ("VPB") {
+                value : 0;
+            }
+            pg_current ("VNB") {
+                value : 0;
+            }
+            pg_current ("VGND") {
+                value : -1e-10;
+            }
+        }
+        leakage_current () {
+            when : "A&&";
+            pg_current ("VPWR") {
+                value : 1e-10;
+            }
+            pg_current ("VPB") {
+                value : 0;
+            }
+            pg_current ("VNB") {
+                value : 0;
+            }
+            pg_current ("VGND") {
+                value : -1e-10;
+            }
+        }
     }
 }

@@ -143,16 +143,67 @@ its default junction current, read 0.0587 pW. dlxtn_2 therefore stays in the cha
 file and leaves the released one, and stands on `signoff/pending` with its median. Nothing
 in the decks or the options was changed towards the kit.
 
+## Using the files
+
+- **Power work** uses the characterised file. The released file leaves out the cells that
+  miss their kit median, and OpenSTA then links such an instance as a black box with no
+  leakage (measured with OpenSTA 3.1.0 on an inv_1 and a dlxtn_2: 11.90 pW from the
+  characterised tt file, 1.456 pW from the released one, with a black-box warning for
+  dlxtn_2).
+- **Leakage only.** The files carry no timing, no pin capacitance and no internal power, so
+  `abc -liberty` cannot map logic to them and `report_checks` finds no path.
+- **Beside the kit's timing.** OpenSTA links each cell to the library read last. Read the
+  kit's file first and this one last, and `report_power` gives this file's per-state leakage
+  with no internal power, while the timing arcs come from the kit's file. The pin
+  capacitances come from this file, which has none, so the delays come out short (a chain
+  of two inv_1 at tt: 0.03 ns, against 0.05 ns from the kit's file alone).
+- **Comparing two runs.** Until the watch is built, compare the state tables under
+  `build/results/<corner>/<cell>.csv` of the two runs. Each begins with `# key: value`
+  lines that say what it was made from (the SHA-256 of the extracted netlist, the options,
+  a digest of the measurement code and templates, and the input probabilities), then one
+  row per reachable state. The columns are listed below.
+
+| column | unit | holds |
+|---|---|---|
+| `cell`, `corner`, `state`, `when` | | the state's identity; `state` is the full assignment of inputs and stored values |
+| `hold_s`, `points` | s, count | the hold of the transient that wrote the state and its time points |
+| `written_from` | | `op` (the confirmed op) or `transient` (the settled transient) |
+| `I_VPWR_A`, `I_VPB_A`, `I_VNB_A`, `I_VGND_A` | A | the written pg currents, signed into the cell |
+| `power_W` | W | VDD × (I_VPWR + I_VPB), the written `leakage_power` |
+| `tran_*_A`, `tran10_*_A` | A | the transient's pg currents at t_hold and at t_hold/10 |
+| `op_*_A` | A | the op's pg currents where Newton solved it from the seed |
+| `tight_difference_A` | A | the largest difference of the tightened op from the op |
+| `op_note` | | why no op was confirmed (a fallback or an error in its log) |
+| `floor_A`, `kcl_residual_A`, `gmin_bound_A` | A | the floor of the per-pin comparisons, the sum of the four pg currents, gmin × Σ\|V\| |
+| `GIDL_A`, `dominant_device`, `dominant_model`, `dominant_mechanism`, `dominant_A` | A | the op's gate-induced drain leakage and its largest single current, by the extraction's device names |
+| `failure` | | why the state was not written; empty otherwise |
+
 ## Commands
 
 | command | does |
 |---|---|
-| `leakwatch characterize [--corner C] [--cell X] [--probability PIN=P] [--jobs N]` | simulates every reachable state and writes both libraries per corner (default tt_025C_1v80, all built cells), the state tables under `build/results/`, and prints `<cell>_median_pct` |
-| `leakwatch kit-median --limit-pct N` | reads both tt files, writes the per-cell reports and `reports/kit_median.md`, and prints `<cell>_median_pct` for every characterised cell and `released_over_limit`, the count of released cells of use case 1 over the limit |
+| `leakwatch characterize [--corner C] [--cell X] [--probability PIN=P] [--jobs N]` | extracts the cells' layouts, simulates every reachable state of the cells asked for (default all built cells) at each corner and at tt_025C_1v80, writes their state tables under `build/results/`, prints `<cell>_median_pct`, and writes both libraries of each corner asked for (default tt_025C_1v80) from the state tables of every built cell |
+| `leakwatch kit-median --limit-pct N` | reads both tt files and every built cell's tt state table, writes the per-cell reports and `reports/kit_median.md`, and prints `<cell>_median_pct` for every characterised cell and `released_over_limit`, the count of released cells of use case 1 over the limit |
+
+A corner is a shipped name or a point of a process section (tt, ff, ss, sf, fs) inside the
+box that the shipped corners span, 1.28 to 1.95 V and -40 to 100 C. A library file is
+written only where the state table of every built cell at that corner and at tt_025C_1v80
+is present and current (made from the same netlist, options and measurement code), so a run
+of one cell or with new probabilities refreshes that cell's tables and rewrites the files
+with the other cells' tables as they stand. Where a table is missing or stale, the command
+names it and writes neither file of that corner. A requested cell that is not written (a
+failed state, or a file that could not be written) is named on the last line, and the exit
+status is 1. Each transient stops at 20,000 time points (about 100 to 170 for a state of
+the built cells at tt), which fails that state by name.
+
+A run of the three built cells at tt_025C_1v80 in a fresh build folder took 40 s of wall
+time and 61 s of CPU on two cores, with a peak resident size of 97 MiB in its largest
+process (`/usr/bin/time -v taskset -c 0,1 leakwatch characterize --jobs 2`).
 
 Bad input (an unknown cell or kit, a missing file, a garbled `when`, a corner name that
-does not parse, ngspice output that does not parse) prints one line and exits with status 2,
-with nothing written half.
+does not parse or lies outside the box, a count or limit that is not positive, a written
+file that lacks a `leakage_current` or `pg_current`, ngspice output that does not parse)
+prints one line and exits with status 2, with nothing written half.
 
 ## Layout
 
