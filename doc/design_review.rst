@@ -52,9 +52,16 @@ the section of revision 3 where their fix was first written; revision 4 keeps th
      - ``tests/test_sequences.py::test_plan_reaches_target_from_every_powerup`` runs each
        plan of all eight cells' function models from each power-up value.
 
-       not yet: the run with the power-up value forced the other way by ``.ic`` comes with
-       dfrtp_4 and the flop planner
-       (``leakwatch:liberty:sky130_fd_sc_hd__dfrtp_4/tt_025C_1v80/present``).
+       ``tests/test_sequences.py::test_dfrtp_4_plans_write_q_by_a_capture_or_a_clear``
+       checks that each dfrtp_4 plan writes IQ by a rising CLK or a clear, and
+       ``tests/test_dfrtp_4.py::test_plan_reaches_its_target_from_the_opposite_stored_state``
+       runs two dfrtp_4 plans in ngspice from an ``.ic`` of the opposite stored state, and
+       both reach. That run is weak for dfrtp_4, because every plan starts with RESET_B
+       low, which clears the flop whatever the ``.ic`` says.
+
+       not yet: the forced start of a cell with no asynchronous control (sdfxtp_1,
+       edfxtp_1) comes with those cells
+       (``leakwatch:liberty:sky130_fd_sc_hd__sdfxtp_1/tt_025C_1v80/present``).
    * - R4
      - A kit-median gate over written cells alone cannot fail once a missing cell is left
        out, and a ring check run only where a library exists skips a corner that lost
@@ -110,9 +117,13 @@ the section of revision 3 where their fix was first written; revision 4 keeps th
        names the failing one. A session that dies without an ngspice error line restarts
        after its last finished state at most twice, and the key includes a digest of the
        measurement code and thresholds (the architecture, revision 3, §7.5).
-     - not yet: comes with the cache (``unbuilt:cache``). Until then a session that ends
-       without its END line fails the run, as
-       ``tests/test_cli.py::test_truncated_ngspice_output`` shows.
+     - ``tests/test_cache.py::test_killed_session_keeps_its_finished_states`` (a nand2_1
+       session cut inside its third block runs again with the last two only),
+       ``tests/test_cache.py::test_session_that_keeps_dying_fails_by_name_and_caches_nothing``
+       (three deaths, then a failure that names cell, section and the first unfinished
+       state), ``tests/test_cache.py::test_error_line_of_a_state_is_cached_as_its_failure``,
+       ``tests/test_cache.py::test_changed_threshold_runs_again`` and
+       ``tests/test_cache.py::test_garbled_entry_fails_by_name``.
    * - R9
      - The watch sample costs about 15 min on 2 cores and runs four times per CI run.
      - wasted budget
@@ -129,7 +140,12 @@ the section of revision 3 where their fix was first written; revision 4 keeps th
      - ``leakwatch bench`` measures each cell at tt_025C_1v80 and ss_n40C_1v28, budgets
        rest on the largest cells, and sessions hold at most 120 states (the architecture,
        revision 3, §7.1 and §16).
-     - not yet: comes with ``leakwatch bench`` (``unbuilt:bench``).
+     - The report *leakwatch bench* (``reports/bench.md``, made by ``leakwatch bench --jobs
+       2`` on two cores) measures dlxtn_2, dfrtp_4, inv_1 and nand2_1 at tt_025C_1v80 and
+       ss_n40C_1v28. A looped dfrtp_4 state costs 0.60 s of one core at tt and 0.76 s at
+       ss, its one model load included, and a fresh ngspice process per state 7.5 s and
+       6.0 s. With the ops, dfrtp_4 runs 0.67 states per core-second at tt and 0.074 at
+       ss, where most of its ops fall back and run again alone (R44).
    * - R11
      - Check 9.2 pays a model load at each of 520 points, about 28 min on 2 cores.
      - wasted budget
@@ -142,7 +158,11 @@ the section of revision 3 where their fix was first written; revision 4 keeps th
      - wasted budget
      - Keys per block as in R8, with each session assembled from the blocks not yet cached
        (the architecture, revision 3, §7.5).
-     - not yet: comes with the cache (``unbuilt:cache``).
+     - ``tests/test_cache.py::test_one_more_corner_runs_only_that_corners_states`` and
+       ``tests/test_cache.py::test_second_run_reads_every_block_and_runs_nothing``. The op
+       deck runs per cell and corner, each instance seeded from its own block's
+       transient, so an entry holds only what its own block made; the op deck of a
+       section's corners in one session stays for the training grid's sweep.
    * - R13
      - dlxtn_2 misses its kit median and leaves the tt file that the bank maps from, and
        the bank's gate then fails although the characterisation is correct.
@@ -242,8 +262,9 @@ the section of revision 3 where their fix was first written; revision 4 keeps th
        ``tests/test_measure.py::test_kcl_just_past_the_floor`` and
        ``tests/test_written.py::test_header_and_groups`` (no ``gate_leakage``).
 
-       not yet: KCL on a settled dfrtp_4 state with RESET_B low comes with dfrtp_4
-       (``leakwatch:liberty:sky130_fd_sc_hd__dfrtp_4/tt_025C_1v80/present``).
+       ``tests/test_dfrtp_4.py::test_r21_cleared_states_close_kcl_with_reset_b_inside_the_floor``
+       runs the four dfrtp_4 states with RESET_B low for 10 s: each closes KCL and draws
+       at most 2.6e-21 A through RESET_B, against floors of 1.1e-14 to 1.6e-14 A.
    * - R22
      - With signoff judging only the released file, the characterised cells are not read
        by OpenSTA and Yosys nor re-simulated by signoff.
@@ -270,14 +291,16 @@ the section of revision 3 where their fix was first written; revision 4 keeps th
      - The hold starts at 10 s and can grow once to 100 s, the most that the 100 ps ramps
        allow. One op deck per (cell, section) loops over the section's corners, 40 loads
        for the grid (the architecture, revision 3, §7.2 and §16).
-     - Not met (R42). The holds (``measure.HOLDS``, asserted in
-       ``tests/test_measure.py::test_thresholds_are_finite_and_positive``) and one op deck
-       per cell and section (``results.run_round``) are built. In the run of
-       ``leakwatch characterize`` at tt_025C_1v80 after the extraction, every state of the
-       three cells was written from its confirmed op after the first 10 s hold.
+     - Met for the four built cells. In the report *leakwatch bench* (``leakwatch bench
+       --jobs 2``) no state of dlxtn_2, dfrtp_4, inv_1 or nand2_1 needed the 100 s hold at
+       tt_025C_1v80 or at ss_n40C_1v28, and the op deck of each cell and corner loads the
+       models once for all its states
+       (``tests/test_dfrtp_4.py::test_r24_one_op_session_solves_every_state``). The holds
+       are ``measure.HOLDS``, asserted in
+       ``tests/test_measure.py::test_thresholds_are_finite_and_positive``.
 
-       not yet: the row stands open until ``leakwatch bench`` (``unbuilt:bench``) shows no
-       second hold at tt_025C_1v80 and at ss_n40C_1v28 (``unbuilt:corner:ss_n40C_1v28``).
+       not yet: the op sweep over a section's corners in one session comes with the
+       training grid (``unbuilt:training_grid``).
    * - R25
      - With ngspice's default trapezoidal rule the long hold rings five orders above the
        state's current while KCL still closes, and ngspice runs at 27 C unless a deck says
@@ -488,8 +511,8 @@ the section of revision 3 where their fix was first written; revision 4 keeps th
      - wrong figure shipped
      - The rows are re-read against the code at every change.
      - This table: R21's row now names the recorded state, ``!CLK&D&RESET_B&!Q``, with
-       RESET_B high, and R24 stands open until the bench shows no second hold at
-       tt_025C_1v80 and ss_n40C_1v28.
+       RESET_B high, and R24 was marked met only when the report *leakwatch bench* showed
+       no second hold at tt_025C_1v80 and ss_n40C_1v28.
    * - R43
      - Extracted from the GDS, dfbbp_1 loses RESET_B and every cell's ports change order,
        which a device check alone passes.

@@ -1,16 +1,17 @@
 from __future__ import annotations
 
 import argparse
+import os
 import shlex
 import sys
 from pathlib import Path
 
-from . import cellmodel, compare, liberty, measure, probability, results, spice
+from . import bench, cache, cellmodel, compare, liberty, measure, probability, results, spice
 from . import kit as kitmod
 from . import states as statesmod
 from .errors import CouldNotRun, InputError, RunFailure
 
-BUILT_CELLS = ("dlxtn_2", "inv_1", "nand2_1")
+BUILT_CELLS = ("dlxtn_2", "dfrtp_4", "inv_1", "nand2_1")
 REFERENCE = "tt_025C_1v80"              # where the kit median is taken (architecture §9.1)
 CHARACTERISED = "characterised"
 RELEASED = "released"
@@ -54,7 +55,8 @@ def characterize(args, argv) -> int:
     ref = kitmod.parse_corner(REFERENCE)
     need = list(dict.fromkeys([ref] + corners))
     pool = spice.Pool(build, workers=args.jobs)
-    runs = results.characterize(pool, [setups[c] for c in cells], need, options=options)
+    store = None if args.no_cache else cache.Cache(build / "cache")
+    runs = results.characterize(pool, [setups[c] for c in cells], need, options=options, store=store)
     for c in need:
         for cell in cells:
             results.write_table(runs[(cell, c.name)], table_path(build, c.name, cell), setups[cell].subckt.labels(),
@@ -238,6 +240,28 @@ def kit_median(args, argv) -> int:
     return 0
 
 
+# ---------------------------------------------------------------- bench
+
+def bench_command(args, argv) -> int:
+    kit = kitmod.open_kit(args.kit)
+    shipped_corners, _skipped = kitmod.list_corners(kit)
+    corners = list(dict.fromkeys(kitmod.check_corner(kitmod.parse_corner(c), shipped_corners)
+                                 for c in (args.corner or bench.BENCH_CORNERS)))
+    cells = list(dict.fromkeys(args.cell or BUILT_CELLS))
+    for c in cells:
+        if c not in BUILT_CELLS:
+            raise InputError(f"unknown cell {c!r}: the cells built are {', '.join(BUILT_CELLS)}")
+    shipped = kitmod.read_shipped(kit.lib_path(REFERENCE), cells)
+    models = [cellmodel.build(c, shipped.cells[c]) for c in cells]
+    workers = args.jobs or len(os.sched_getaffinity(0))
+    figures = bench.bench(kit, lambda build: {s.cell: s for s in spice.setup_cells(kit, models, build)}, cells,
+                          corners, workers, args.sample, Path(args.report), command_line("bench", argv))
+    for f in figures:
+        print(f"{f.cell}_{f.corner}_states_per_core_second = {f.states_per_core_second:.4g}")
+    print(f"wrote {args.report}")
+    return 0
+
+
 # ---------------------------------------------------------------- main
 
 class _Parser(argparse.ArgumentParser):
@@ -269,6 +293,7 @@ def main(argv: list[str] | None = None) -> int:
     ch.add_argument("--limit-pct", type=_positive(float), default=None,
                     help="kit median limit (default: kit_median_limit_pct of signoff/leakwatch.limits.toml)")
     ch.add_argument("--jobs", type=_positive(int), default=None, help="workers (default: one a core)")
+    ch.add_argument("--no-cache", action="store_true", help="simulate every state again, reading no cache entry")
     ch.add_argument("--build", default="build")
     ch.add_argument("--out", default="build/lib")
     km = sub.add_parser("kit-median", help="kit median of the characterised and the released tt file")
@@ -278,10 +303,19 @@ def main(argv: list[str] | None = None) -> int:
     km.add_argument("--results", default=f"build/results/{REFERENCE}", help="the state tables, one a cell")
     km.add_argument("--reports", default="reports")
     km.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    be = sub.add_parser("bench", help="states per core-second, model load and the loop against fresh processes")
+    be.add_argument("--corner", action="append", help=f"default {' and '.join(bench.BENCH_CORNERS)} (repeatable)")
+    be.add_argument("--cell", action="append", help="short cell name (default: every built cell; repeatable)")
+    be.add_argument("--jobs", type=_positive(int), default=None, help="workers (default: one a core)")
+    be.add_argument("--sample", type=_positive(int), default=4, help="states of each cell run in fresh processes")
+    be.add_argument("--report", default="reports/bench.md")
+    be.add_argument("--kit", default=kitmod.DEFAULT_KIT)
     try:
         args = ap.parse_args(argv)
         if args.cmd == "characterize":
             return characterize(args, argv[1:])
+        if args.cmd == "bench":
+            return bench_command(args, argv[1:])
         return kit_median(args, argv[1:])
     except (InputError, CouldNotRun) as exc:
         print(f"leakwatch: {exc}", file=sys.stderr)

@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit as kitmod
-from . import cellmodel, measure, sequences, spice, states
-from .errors import InputError, RunFailure
+from . import cache, cellmodel, measure, sequences, spice, states
+from .errors import CouldNotRun, InputError, RunFailure
 
 # The code and templates whose change can move a written value: a table made by other code is
 # not current.
@@ -48,90 +48,154 @@ def _chunks(items: list, size: int):
         yield items[i:i + size]
 
 
-def run_round(pool: spice.Pool, setups: list[spice.CellSetup], todo: dict, hold: float,
-              options: str) -> dict:
-    """Loop decks, then op decks, for todo = {(cell, corner name): (Corner, [State])}.
+RESTARTS = 2                # a session that dies runs again at most this often
+
+
+def run_round(pool: spice.Pool, setups: list[spice.CellSetup], todo: dict, hold: float, options: str,
+              store: cache.Cache | None = None) -> dict:
+    """Loop decks, then op decks, for todo = {(cell, corner name): (Corner, [State])}, for the
+    blocks that `store` does not hold yet (every block without a store).
     Returns {(cell, corner name, state id): (Transient | None, errors, OpRun)}."""
     by_cell = {s.cell: s for s in setups}
-    plans = {(cell, s.id): sequences.plan(by_cell[cell].model, s)
-             for (cell, _name), (_c, wanted) in todo.items() for s in wanted}
-    loops = []
-    for setup in setups:
-        for section in kitmod.SECTIONS:
-            blocks = [spice.Block(c, s, plans[(setup.cell, s.id)], hold)
-                      for (cell, _name), (c, wanted) in todo.items()
-                      if cell == setup.cell and c.process == section for s in wanted]
-            for chunk in _chunks(blocks, spice.MAX_BLOCKS):
-                loops.append((setup, section, chunk))
-    outputs = pool.run([spice.Session(setup.cell, section, "STATE",
-                                      spice.loop_deck(setup, section, chunk, options), setup.spinit,
-                                      [b.tag for b in chunk])
-                        for setup, section, chunk in loops])
-    trans: dict = {}
-    for (setup, _section, chunk), out in zip(loops, outputs):
-        nodes = spice.loop_nodes(setup)
-        for b in chunk:
-            label = f"{setup.cell} {b.state.when} at {b.corner.name}"
-            errors = out.errors.get(b.tag, [])
-            if any("condition met" in e for e in errors):
-                errors = [f"the transient stopped at its limit of {spice.MAX_POINTS} time points "
-                          f"({setup.cell}, section {b.corner.process}, state {b.state.id})"]
-            fields = out.lines.get(("STATE", b.tag))
-            if fields is None and not errors:
-                errors = ["the session printed no STATE line for it"]
-            tran = measure.transient(fields, nodes, setup.model.inputs, label) if fields else None
-            trans[(setup.cell, b.corner, b.state)] = (tran, errors)
+    blocks = [(by_cell[cell], spice.Block(c, s, sequences.plan(by_cell[cell].model, s), hold))
+              for (cell, _name), (c, wanted) in todo.items() for s in wanted]
+    entries, keys = {}, {}
+    if store is not None:
+        models = {s.models: cache.files_digest(cache.included_files(s.models)) for s in setups}
+        digest = measurement_digest()
+        for setup, b in blocks:
+            deck = spice.loop_deck(setup, b.corner.process, [b], options)
+            keys[(setup.cell, b.tag)] = cache.block_key(deck, setup.netlist, setup.spinit, models[setup.models],
+                                                        options, digest)
+            found = store.get(keys[(setup.cell, b.tag)])
+            if found is not None:
+                entries[(setup.cell, b.tag)] = found
+    fresh = _simulate(pool, [(setup, b) for setup, b in blocks if (setup.cell, b.tag) not in entries], options)
+    for (cell, tag), entry in fresh.items():
+        if store is not None:
+            entry["key"] = keys[(cell, tag)]
+            store.put(entry)
+        entries[(cell, tag)] = entry
 
-    # op decks: one per cell and section, one instance per state, seeded from the transient
-    # of the state's first corner
-    decks = []
-    for setup in setups:
+    found = {}
+    for setup, b in blocks:
+        entry = entries[(setup.cell, b.tag)]
+        label = f"{setup.cell} {b.state.when} at {b.corner.name}"
+        fields = entry["state_line"]
+        tran = measure.transient(fields, spice.loop_nodes(setup), setup.model.inputs, label) if fields else None
+        op = _op_run(setup, label, entry["op"], entry["tight"], entry["note"])
+        found[(setup.cell, b.corner.name, b.state.id)] = (tran, list(entry["errors"]), op)
+    return found
+
+
+def _simulate(pool: spice.Pool, blocks: list, options: str) -> dict:
+    """{(cell, block tag): cache entry} of each block run: its STATE line or errors, then both
+    ops of its state, seeded from its own transient."""
+    loops = []
+    for setup in {s.cell: s for s, _b in blocks}.values():
         for section in kitmod.SECTIONS:
-            keys = [k for k in trans if k[0] == setup.cell and k[1].process == section and trans[k][0]]
-            if not keys:
-                continue
-            seeds, corners = {}, []
-            for _cell, corner, state in keys:
-                if state.id not in seeds:
-                    tran = trans[(_cell, corner, state)][0]
-                    seeds[state.id] = spice.Seed(state, {n: v / corner.vdd for n, v in tran.volts.items()})
-                if corner not in corners:
-                    corners.append(corner)
-            decks.append((setup, section, list(seeds.values()), corners))
+            mine = [b for s, b in blocks if s is setup and b.corner.process == section]
+            loops += [(setup, section, chunk) for chunk in _chunks(mine, spice.MAX_BLOCKS)]
+    lines = _run_loops(pool, loops, options)
+
+    entries = {}
+    for setup, b in blocks:
+        fields, errors = lines[(setup.cell, b.tag)]
+        if any("condition met" in e for e in errors):
+            errors = [f"the transient stopped at its limit of {spice.MAX_POINTS} time points "
+                      f"({setup.cell}, section {b.corner.process}, state {b.state.id})"]
+        entries[(setup.cell, b.tag)] = {"key": "", "cell": setup.cell, "corner": b.corner.name, "state": b.state.id,
+                                        "hold": b.hold, "state_line": fields, "errors": errors, "op": None,
+                                        "tight": None, "note": None}
+
+    # op decks: one per cell and corner, one instance per state, each seeded from its own
+    # transient, so that an entry holds what its own block made
+    decks = []
+    for setup in {s.cell: s for s, _b in blocks}.values():
+        corners = list(dict.fromkeys(b.corner for s, b in blocks if s is setup))
+        for corner in corners:
+            seeds = []
+            for s, b in blocks:
+                if s is not setup or b.corner != corner:
+                    continue
+                fields = entries[(setup.cell, b.tag)]["state_line"]
+                if fields:
+                    label = f"{setup.cell} {b.state.when} at {corner.name}"
+                    tran = measure.transient(fields, spice.loop_nodes(setup), setup.model.inputs, label)
+                    seeds.append(spice.Seed(b.state, {n: v / corner.vdd for n, v in tran.volts.items()}))
+            if seeds:
+                decks.append((setup, corner.process, seeds, [corner]))
     ops = _op_runs(pool, decks, options)
 
     # A fallback or an error at a point voids every instance solved there, so each runs again
     # in a deck of its own (R44).
-    alone = []
-    for setup, section, seeds, corners in decks:
-        if len(seeds) == 1:
-            continue
-        for seed in seeds:
-            voided = [c for c in corners if ops[(setup.cell, c.name, seed.state.id)].note is not None]
-            if voided:
-                alone.append((setup, section, [seed], voided))
+    alone = [(setup, section, [seed], corners) for setup, section, seeds, corners in decks if len(seeds) > 1
+             for seed in seeds if ops[(setup.cell, corners[0].name, seed.state.id)][2] is not None]
     ops.update(_op_runs(pool, alone, options))
+    for (cell, corner, state), (op, tight, note) in ops.items():
+        entries[(cell, f"{corner}.{state}")].update(op=op, tight=tight, note=note)
+    return entries
 
-    return {(cell, corner.name, state.id): (tran, errors, ops.get((cell, corner.name, state.id),
-                                                                  measure.OpRun(None, None)))
-            for (cell, corner, state), (tran, errors) in trans.items()}
+
+def _run_loops(pool: spice.Pool, loops: list, options: str) -> dict:
+    """Run loop decks [(setup, section, blocks)]; {(cell, block tag): (STATE fields | None, errors)}.
+    A session that dies keeps its finished blocks and runs again with the others, at most
+    RESTARTS times; a block it died in gets no result."""
+    found = {}
+    pending = [(setup, section, chunk, 0) for setup, section, chunk in loops]
+    while pending:
+        outputs = pool.run([spice.Session(setup.cell, section, "STATE",
+                                          spice.loop_deck(setup, section, chunk, options), setup.spinit,
+                                          [b.tag for b in chunk])
+                            for setup, section, chunk, _tries in pending])
+        again = []
+        for (setup, section, chunk, tries), out in zip(pending, outputs):
+            left = []
+            for b in chunk:
+                fields, errors = out.lines.get(("STATE", b.tag)), out.errors.get(b.tag, [])
+                if fields is not None or errors:
+                    found[(setup.cell, b.tag)] = (fields, errors)
+                elif out.ended:
+                    found[(setup.cell, b.tag)] = (None, ["the session printed no STATE line for it"])
+                else:
+                    left.append(b)
+            if left and tries >= RESTARTS:
+                raise CouldNotRun(f"ngspice session of {setup.cell} ({section}, STATE deck) ended without its END "
+                                  f"line {tries + 1} times, {len(left)} of {len(chunk)} results unfinished; the "
+                                  f"first: {left[0].state.when} at {left[0].corner.name}")
+            if left:
+                again.append((setup, section, left, tries + 1))
+        pending = again
+    return found
 
 
 def _op_runs(pool: spice.Pool, decks: list, options: str) -> dict:
-    """Run op decks [(setup, section, seeds, corners)]; {(cell, corner name, state id): OpRun}."""
-    outputs = pool.run([spice.Session(setup.cell, section, "OP",
-                                      spice.op_deck(setup, section, seeds, corners, options), setup.spinit,
-                                      [f"{c.name}.{s.state.id}" for c in corners for s in seeds])
-                        for setup, section, seeds, corners in decks])
+    """Run op decks [(setup, section, seeds, corners)], each again at most RESTARTS times if it
+    dies; {(cell, corner name, state id): (OP fields, TIGHT fields, note)}."""
     found = {}
-    for (setup, _section, seeds, corners), out in zip(decks, outputs):
-        found.update(read_ops(setup, out, [s.state for s in seeds], corners))
+    pending = [(deck, 0) for deck in decks]
+    while pending:
+        outputs = pool.run([spice.Session(setup.cell, section, "OP",
+                                          spice.op_deck(setup, section, seeds, corners, options), setup.spinit,
+                                          [f"{c.name}.{s.state.id}" for c in corners for s in seeds])
+                            for (setup, section, seeds, corners), _tries in pending])
+        again = []
+        for ((setup, section, seeds, corners), tries), out in zip(pending, outputs):
+            if out.ended:
+                found.update(read_ops(setup, out, [s.state for s in seeds], corners))
+            elif tries >= RESTARTS:
+                raise CouldNotRun(f"ngspice session of {setup.cell} ({section}, OP deck) ended without its END line "
+                                  f"{tries + 1} times")
+            else:
+                again.append(((setup, section, seeds, corners), tries + 1))
+        pending = again
     return found
 
 
 def read_ops(setup: spice.CellSetup, out: spice.SessionOutput, wanted: list, corners: list) -> dict:
-    """{(cell, corner name, state id): OpRun} of one op deck's output. A point whose log holds a
-    fallback note or an error gives that note to each of its instances."""
+    """{(cell, corner name, state id): (OP fields, TIGHT fields, note)} of one op deck's output.
+    A point whose log holds a fallback note or an error gives that note to each of its
+    instances."""
     found = {}
     for c in corners:
         note = None
@@ -141,20 +205,26 @@ def read_ops(setup: spice.CellSetup, out: spice.SessionOutput, wanted: list, cor
                 note = f"{which}: {lines[0].strip()}"
         for state in wanted:
             key = f"{c.name}.{state.id}"
-            label = f"{setup.cell} {state.when} at {c.name}"
-            op = out.lines.get(("OP", key))
-            tight = out.lines.get(("TIGHT", key))
-            found[(setup.cell, c.name, state.id)] = measure.OpRun(
-                measure.op_point(op, setup.outputs, setup.subckt.devices, label) if op else None,
-                measure.op_point(tight, setup.outputs, [], label) if tight else None,
-                note)
+            found[(setup.cell, c.name, state.id)] = (out.lines.get(("OP", key)), out.lines.get(("TIGHT", key)), note)
     return found
 
 
+def op_runs(setup: spice.CellSetup, found: dict) -> dict:
+    """The output of read_ops as {(cell, corner name, state id): OpRun}."""
+    return {key: _op_run(setup, f"{setup.cell} {key[2]} at {key[1]}", *value) for key, value in found.items()}
+
+
+def _op_run(setup: spice.CellSetup, label: str, op: dict | None, tight: dict | None, note: str | None) -> measure.OpRun:
+    return measure.OpRun(measure.op_point(op, setup.outputs, setup.subckt.devices, label) if op else None,
+                         measure.op_point(tight, setup.outputs, [], label) if tight else None, note)
+
+
 def characterize(pool: spice.Pool, setups: list[spice.CellSetup], corners: list[kitmod.Corner],
-                 holds: tuple = measure.HOLDS, options: str | None = None) -> dict[tuple[str, str], CellRun]:
+                 holds: tuple = measure.HOLDS, options: str | None = None,
+                 store: cache.Cache | None = None) -> dict[tuple[str, str], CellRun]:
     """Every reachable state of each cell at each corner; returns {(cell, corner name): CellRun}.
-    A state that is not settled runs again at the next of `holds`; past the last it fails."""
+    A state that is not settled runs again at the next of `holds`; past the last it fails.
+    Blocks that `store` holds are read from it, and those run are put in it."""
     options = options or spice.options_text()
     gmin = spice.option_value("gmin", options)
     runs: dict[tuple[str, str], CellRun] = {}
@@ -166,7 +236,7 @@ def characterize(pool: spice.Pool, setups: list[spice.CellSetup], corners: list[
             todo[(setup.cell, c.name)] = (c, list(reachable))
     by_cell = {s.cell: s for s in setups}
     for k, hold in enumerate(holds):
-        found = run_round(pool, setups, todo, hold, options)
+        found = run_round(pool, setups, todo, hold, options, store)
         again = {}
         for (cell, cname, sid), (tran, errors, op) in found.items():
             run = runs[(cell, cname)]
@@ -213,9 +283,11 @@ def _amps(currents: dict | None) -> list[str]:
 
 
 def measurement_digest() -> str:
+    """The measurement code and templates as they stand, and the thresholds and holds in force."""
     digest = hashlib.sha256()
     for rel in MEASUREMENT_CODE:
         digest.update(rel.encode() + b"\0" + (spice.ROOT / rel).read_bytes())
+    digest.update(repr((sorted(measure.THRESHOLDS.items()), measure.HOLDS, spice.MAX_POINTS)).encode())
     return digest.hexdigest()
 
 

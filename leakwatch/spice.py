@@ -4,9 +4,11 @@ import concurrent.futures as cf
 import multiprocessing as mp
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -330,8 +332,17 @@ def run_deck(deck_text: str, spinit: Path, run_dir: Path | None = None) -> str:
     return proc.stdout
 
 
-def _job(deck_text: str, spinit: str) -> str:
-    return run_deck(deck_text, Path(spinit))
+def _job(deck_text: str, spinit: str) -> tuple[str, dict]:
+    """The session's output, and what its ngspice process used: CPU seconds, and the peak
+    resident size of the worker's ngspice processes so far and of the worker itself (KiB)."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.perf_counter()
+    text = run_deck(deck_text, Path(spinit))
+    wall = time.perf_counter() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return text, {"cpu_s": cpu, "wall_s": wall, "ngspice_peak_kib": after.ru_maxrss,
+                  "worker_peak_kib": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss}
 
 
 @dataclass
@@ -355,8 +366,10 @@ class Pool:
         self.runs = build.resolve() / "runs"
         self.workers = max(1, workers or len(os.sched_getaffinity(0)))
         self.progress = progress
+        self.usage: list[tuple[Session, dict]] = []       # each session run, with what it used
 
     def run(self, sessions: list[Session]) -> list[SessionOutput]:
+        """Each session's output; one that died says so by `ended` being False."""
         if not sessions:
             return []
         ctx = mp.get_context("fork")
@@ -372,15 +385,12 @@ class Pool:
             for fut in cf.as_completed(futures):
                 i = futures[fut]
                 s = sessions[i]
-                out = parse_output(fut.result(), s.cell, s.kinds)
+                text, usage = fut.result()
+                self.usage.append((s, usage))
+                out = parse_output(text, s.cell, s.kinds)
                 if out.errors.get(None):
                     raise CouldNotRun(f"ngspice session of {s.cell} ({s.section}, {s.kind} deck) printed an "
                                       f"error outside its blocks: {out.errors[None][0]}")
-                if not out.ended:
-                    unfinished = [k for k in s.expected if (s.kind, k) not in out.lines]
-                    raise CouldNotRun(f"ngspice session of {s.cell} ({s.section}, {s.kind} deck) ended "
-                                      f"without its END line, {len(unfinished)} of {len(s.expected)} results "
-                                      "unfinished")
                 outputs[i] = out
                 done += len(s.expected)
                 if self.progress:

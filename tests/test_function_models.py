@@ -46,6 +46,56 @@ def _edge(m, before: dict, stored: dict) -> int:
     return m.step({**before, "CLK": 0}, {**before, "CLK": 1}, stored)["IQ"]
 
 
+# CLK, D, RESET_B, IQ and the state's `when`, or None where the clear makes the state impossible
+DFRTP_4_TABLE = [
+    (0, 0, 0, 0, "!CLK&!D&!RESET_B"),
+    (0, 0, 0, 1, None),
+    (0, 0, 1, 0, "!CLK&!D&RESET_B&!Q"),
+    (0, 0, 1, 1, "!CLK&!D&RESET_B&Q"),
+    (0, 1, 0, 0, "!CLK&D&!RESET_B"),
+    (0, 1, 0, 1, None),
+    (0, 1, 1, 0, "!CLK&D&RESET_B&!Q"),
+    (0, 1, 1, 1, "!CLK&D&RESET_B&Q"),
+    (1, 0, 0, 0, "CLK&!D&!RESET_B"),
+    (1, 0, 0, 1, None),
+    (1, 0, 1, 0, "CLK&!D&RESET_B&!Q"),
+    (1, 0, 1, 1, "CLK&!D&RESET_B&Q"),
+    (1, 1, 0, 0, "CLK&D&!RESET_B"),
+    (1, 1, 0, 1, None),
+    (1, 1, 1, 0, "CLK&D&RESET_B&!Q"),
+    (1, 1, 1, 1, "CLK&D&RESET_B&Q"),
+]
+
+
+def test_dfrtp_4_states_against_a_truth_table(models, enumerated):
+    m = models["dfrtp_4"]
+    r, imp = enumerated["dfrtp_4"]
+    assert m.inputs == ["CLK", "D", "RESET_B"]
+    assert [(p.name, p.function_text) for p in m.outputs] == [("Q", "IQ")]
+
+    reachable = {(*dict(s.inputs).values(), dict(s.stored)["IQ"]): s.when for s in r}
+    impossible = {(*dict(x.inputs).values(), dict(x.stored)["IQ"]) for x in imp}
+    assert reachable == {row[:4]: row[4] for row in DFRTP_4_TABLE if row[4]}
+    assert impossible == {row[:4] for row in DFRTP_4_TABLE if row[4] is None}
+    assert {x.rule for x in imp} == {"asserted clear forces IQ=0"}
+
+    for clk, d, reset_b, iq, when in DFRTP_4_TABLE:
+        env = {"CLK": clk, "D": d, "RESET_B": reset_b}
+        assert m.forced(m.storage[0], {**env, "IQ": iq}) == (None if reset_b else 0), env
+        if when:
+            assert m.full_env(env, {"IQ": iq})["Q"] == iq, when
+
+
+def test_dfrtp_4_capture_and_clear_by_hand(models):
+    m = models["dfrtp_4"]
+    for d, reset_b, q in itertools.product((0, 1), repeat=3):
+        assert _edge(m, {"D": d, "RESET_B": reset_b}, {"IQ": q}) == (d if reset_b else 0)
+        falling = m.step({"CLK": 1, "D": d, "RESET_B": reset_b}, {"CLK": 0, "D": d, "RESET_B": reset_b}, {"IQ": q})
+        assert falling["IQ"] == (q if reset_b else 0)
+    # releasing the clear keeps the cleared value
+    assert m.step({"CLK": 0, "D": 1, "RESET_B": 0}, {"CLK": 0, "D": 1, "RESET_B": 1}, {"IQ": 0})["IQ"] == 0
+
+
 def test_sdfxtp_1_scan_capture_by_hand(models):
     m = models["sdfxtp_1"]
     for d, scd, sce, q in itertools.product((0, 1), repeat=4):
@@ -108,6 +158,19 @@ def test_edfxtp_1_weight_of_one_state_by_hand(models, enumerated):
     assert probability.stored_probability(m, "IQ", {"CLK": 0.5, "D": 0.5, "DE": 0.5}) == pytest.approx(0.5)
     # with P(D) = 0.8 the fixed point is P(D) = 0.8: 0.4 / (1 - 0.5)
     assert probability.stored_probability(m, "IQ", {"CLK": 0.5, "D": 0.8, "DE": 0.5}) == pytest.approx(0.8)
+
+
+def test_dfrtp_4_weights_by_hand(models, enumerated):
+    # RESET_B low forces Q low, so only the inputs weigh. RESET_B high leaves Q free at P(Q) = P(D).
+    m = models["dfrtp_4"]
+    r, _ = enumerated["dfrtp_4"]
+    cases = [(None, 0.5 ** 3, 0.5 ** 4), ({"RESET_B": 0.9}, 0.1 * 0.25, 0.9 * 0.25 * 0.5)]
+    for given, cleared, free in cases:
+        w = probability.weights(m, r, given)
+        for s in r:
+            want = free if dict(s.inputs)["RESET_B"] else cleared
+            assert w[s.id] == pytest.approx(want, abs=1e-15), (given, s.when)
+        assert sum(w.values()) == pytest.approx(1.0, abs=1e-12)
 
 
 def test_sdlclkp_1_latch_probability_by_hand(models, enumerated):

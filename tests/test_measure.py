@@ -410,11 +410,12 @@ def recorded(name: str, setup, enumerated) -> dict:
     loop = spice.parse_output(parts["loop"], setup.cell, ("STATE",))
     corner = kit.parse_corner(next(iter(loop.lines))[1].split(".")[0])
     picked = [s for s in enumerated[setup.cell][0] if ("STATE", f"{corner.name}.{s.id}") in loop.lines]
-    ops = results.read_ops(setup, spice.parse_output(parts["op"], setup.cell, ("OP", "TIGHT")), picked, [corner])
+    shared = spice.parse_output(parts["op"], setup.cell, ("OP", "TIGHT"))
+    ops = results.op_runs(setup, results.read_ops(setup, shared, picked, [corner]))
     for s in picked:
         if f"op {s.id}" in parts:
             alone = spice.parse_output(parts[f"op {s.id}"], setup.cell, ("OP", "TIGHT"))
-            ops.update(results.read_ops(setup, alone, [s], [corner]))
+            ops.update(results.op_runs(setup, results.read_ops(setup, alone, [s], [corner])))
     out = {}
     for s in picked:
         t = measure.transient(loop.lines[("STATE", f"{corner.name}.{s.id}")], spice.loop_nodes(setup),
@@ -492,7 +493,7 @@ def test_r34_r44_fallback_in_a_shared_op_deck_voids_every_instance(setups, enume
     assert "Transient op started" in parts["op"]
     out = spice.parse_output(parts["op"], "dlxtn_2", ("OP", "TIGHT"))
     corner = kit.parse_corner("ss_n40C_1v28")
-    shared = results.read_ops(setup, out, enumerated["dlxtn_2"][0], [corner])
+    shared = results.op_runs(setup, results.read_ops(setup, out, enumerated["dlxtn_2"][0], [corner]))
     assert len(shared) == 6
     assert all(not o.solved and o.note.startswith("op: Note: Starting") for o in shared.values())
 

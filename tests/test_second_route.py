@@ -79,6 +79,33 @@ quit
 """
 
 
+DFRTP_4 = """dfrtp_4 CLK&D&!RESET_B: one state, plain DC operating point
+.lib "{models}" tt
+.include "{netlist}"
+.options {options}
+.temp 25
+VPWR vpwr 0 1.8
+VPB vpb 0 1.8
+VGND vgnd 0 0
+VNB vnb 0 0
+VCLK clk 0 1.8
+VD d 0 1.8
+VRESET_B reset_b 0 0
+Xdut clk d reset_b vgnd vnb vpb vpwr q sky130_fd_sc_hd__dfrtp_4
+.control
+set num_threads=1
+op
+let ivpwr = -i(vpwr)
+let ivpb = -i(vpb)
+let ivnb = -i(vnb)
+let ivgnd = -i(vgnd)
+print ivpwr ivpb ivnb ivgnd v(q)
+quit
+.endc
+.end
+"""
+
+
 def state_row(folder, cell: str, when: str) -> dict:
     """One state's row of a cell's state table."""
     return next(r for r in results.read_table(folder / f"{cell}.csv").rows.values() if r["when"] == when)
@@ -128,6 +155,23 @@ def test_nand2_1_against_a_hand_deck(sky130, tt_run, tmp_path, when, va, vb):
     floor = float(row["floor_A"])
     for pg, key in (("VPWR", "ivpwr"), ("VPB", "ivpb"), ("VNB", "ivnb"), ("VGND", "ivgnd")):
         assert measure.agrees(vals[key], float(row[f"I_{pg}_A"]), 0.01, floor), pg
+
+
+def test_dfrtp_4_cleared_state_against_a_hand_deck(sky130, tt_run, tmp_path):
+    # RESET_B low forces Q low and leaves nothing stored free, so a plain op finds the state
+    # without a nodeset
+    netlist = tt_run["build"] / "netlists" / "sky130_fd_sc_hd__dfrtp_4.spice"
+    assert re.search(r"^\.subckt sky130_fd_sc_hd__dfrtp_4 CLK D RESET_B VGND VNB VPB VPWR Q\s*$",
+                     netlist.read_text(), re.M)
+    (tmp_path / ".spiceinit").write_text(sky130.spinit.read_text())
+    vals = ngspice_prints(tmp_path / "hand.sp", DFRTP_4.format(models=sky130.models, netlist=netlist,
+                                                               options=spice.options_text()))
+    row = state_row(tt_run["results"], "dfrtp_4", "CLK&D&!RESET_B")
+    assert vals["v(q)"] < 0.1
+    assert row["written_from"] == "op"
+    floor = float(row["floor_A"])
+    for pg, key in (("VPWR", "ivpwr"), ("VPB", "ivpb"), ("VNB", "ivnb"), ("VGND", "ivgnd")):
+        assert measure.agrees(vals[key], float(row[f"I_{pg}_A"]), 0.01, floor), (pg, vals[key], row[f"I_{pg}_A"])
 
 
 def test_nand2_1_values_of_the_extraction(tt_run):

@@ -58,6 +58,33 @@ def test_free_state_is_written_by_an_edge(models, enumerated):
     assert b[names.index("D")] == 1 and b[names.index("RESET_B")] == 1
 
 
+def test_dfrtp_4_plans_write_q_by_a_capture_or_a_clear(models, enumerated):
+    m = models["dfrtp_4"]
+    clk, d, reset_b = (m.inputs.index(pin) for pin in ("CLK", "D", "RESET_B"))
+    for s in enumerated["dfrtp_4"][0]:
+        p = sequences.plan(m, s)
+        iq = dict(s.stored)["IQ"]
+        assert [sequences.simulate(m, p, (start,)) for start in (0, 1)] == [(iq,), (iq,)], s.when
+        if not dict(s.inputs)["RESET_B"]:
+            continue
+
+        # last write by a clear or a rising CLK
+        writes = []
+        for k, vec in enumerate(p.vectors):
+            if not vec[reset_b]:
+                writes.append((k, 0))
+            elif k and vec[clk] and not p.vectors[k - 1][clk]:
+                writes.append((k, p.vectors[k - 1][d]))
+        assert writes, s.when
+        last, value = writes[-1]
+        assert value == iq, (s.when, p.vectors)
+
+        # final CLK level set while D holds the stored value
+        moves = [k for k in range(1, len(p.vectors)) if p.vectors[k][clk] != p.vectors[k - 1][clk]]
+        if moves and moves[-1] >= last:
+            assert p.vectors[moves[-1]][d] == iq, (s.when, p.vectors)
+
+
 def test_powerup_set_holds_every_free_value(models):
     m = models["dlxtn_2"]
     # GATE_N low: the latch is open and D=0 forces IQ=0

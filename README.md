@@ -47,7 +47,7 @@ reason; it is not a sign-off.
 
 The cells are the six sequential cells of use case 1 (dfbbp_1, sdfxtp_1, edfxtp_1, dlxtn_2,
 sdlclkp_1, dfrtp_4) and the two ring cells of use case 3 (inv_1, nand2_1). Built so far:
-dlxtn_2, inv_1 and nand2_1 at tt_025C_1v80.
+dlxtn_2, dfrtp_4, inv_1 and nand2_1 at tt_025C_1v80.
 
 - **States.** The function model is read from the shipped Liberty (`function`, `ff`,
   `latch`, `statetable`). A combination whose stored value the inputs force to the other
@@ -84,6 +84,15 @@ dlxtn_2, inv_1 and nand2_1 at tt_025C_1v80.
   hold, and then fails, naming the pin and the currents. The state table
   (`build/results/<corner>/<cell>.csv`) says which value was written and keeps the
   transient's currents at t_hold and t_hold/10 beside the op's.
+- **Cache.** Each (cell, section, corner, state) block is kept under `build/cache/` as one
+  JSON entry holding its `STATE` line or its ngspice error and both of its ops. The key is
+  the SHA-256 of the block's deck (the session's preamble with this block alone), the
+  extracted netlist, the kit's spinit, every model file that the library includes, the
+  options, `ngspice -v` and a digest of the measurement code, its templates and its
+  thresholds. A session is built from the blocks not yet cached. A session that dies keeps
+  its finished blocks and runs again with the others, at most twice, and a death is never
+  cached. The op deck runs per cell and corner, so each instance is seeded from its own
+  block's transient. `--no-cache` reads no entry.
 - **Checks.** The outputs lie within 10 % of VDD of their rails, no input draws more than
   the floor, Kirchhoff's law closes over the four pg currents, and gmin × Σ|V| over the
   device junctions stays below 0.1 % of the state's current. Every per-pin comparison
@@ -128,19 +137,22 @@ confirmed op after the first 10 s hold.
 | cell | states | kit median | worst state (pW) | least state (pW) | released |
 |---|---|---|---|---|---|
 | dlxtn_2 | 6 of 8 | 34.4 % | `D&GATE_N&!Q` 15.04 | `!D&GATE_N&Q` 5.925 | no, over the 25 % limit |
+| dfrtp_4 | 12 of 16 | 112.3 % | `CLK&D&RESET_B&!Q` 28.44 | `CLK&!D&RESET_B&Q` 16.20 | no, over the 25 % limit |
 | inv_1 | 2 of 2 | 39.4 % (printed, not gated) | `A` 2.708 | `!A` 0.2049 | yes |
 | nand2_1 | 4 of 4 | 30.2 % (printed, not gated) | `A&B` 5.414 | `!A&!B` 0.0176 | yes |
 
 The installed models do not reproduce the kit's tt tables state by state (the known risk of
-the architecture, §9). In every dlxtn_2 state and in the ring cells' high-leakage states
-(inv_1 `A`, nand2_1 `A&B`), an off pfet_01v8_hvt leaking gate-induced drain leakage (GIDL)
-into VPB is the dominant device, and GIDL makes up 89 to 100 % of the state's current. The
-models give such a device 2.25 pA at w=0.42 and 1.50 pA at w=1, so the dlxtn_2 states whose
-dominant devices are narrow ones read 51 to 57 % above the kit, and inv_1 `A`, one w=1
-device, 74 % below it. The states carried by off nfets depend on the junction geometry: on
+the architecture, §9). In every dlxtn_2 and dfrtp_4 state and in the ring cells'
+high-leakage states (inv_1 `A`, nand2_1 `A&B`), an off pfet_01v8_hvt leaking gate-induced
+drain leakage (GIDL) into VPB is the dominant device, and GIDL makes up 89 to 100 % of the
+state's current. The models give such a device 2.25 pA at w=0.42 and 1.50 pA at w=1, so the
+dlxtn_2 states whose dominant devices are narrow ones read 51 to 57 % above the kit, every
+dfrtp_4 state, whose dominant devices are all w=0.42, 64 to 232 % above it, and inv_1 `A`,
+one w=1 device, 74 % below it. The states carried by off nfets depend on the junction geometry: on
 the extracted layout nand2_1 `!A&!B` reads 0.0176 pW, where the kit's SPICE netlist, with
-its default junction current, read 0.0587 pW. dlxtn_2 therefore stays in the characterised
-file and leaves the released one, and stands on `signoff/pending` with its median. Nothing
+its default junction current, read 0.0587 pW. dlxtn_2 and dfrtp_4 therefore stay in the
+characterised file and leave the released one, and stand on `signoff/pending` with their
+medians. Nothing
 in the decks or the options was changed towards the kit.
 
 ## Using the files
@@ -182,7 +194,8 @@ in the decks or the options was changed towards the kit.
 
 | command | does |
 |---|---|
-| `leakwatch characterize [--corner C] [--cell X] [--probability PIN=P] [--jobs N]` | extracts the cells' layouts, simulates every reachable state of the cells asked for (default all built cells) at each corner and at tt_025C_1v80, writes their state tables under `build/results/`, prints `<cell>_median_pct`, and writes both libraries of each corner asked for (default tt_025C_1v80) from the state tables of every built cell |
+| `leakwatch characterize [--corner C] [--cell X] [--probability PIN=P] [--jobs N] [--no-cache]` | extracts the cells' layouts, simulates every reachable state of the cells asked for (default all built cells) at each corner and at tt_025C_1v80, writes their state tables under `build/results/`, prints `<cell>_median_pct`, and writes both libraries of each corner asked for (default tt_025C_1v80) from the state tables of every built cell |
+| `leakwatch bench [--corner C] [--cell X] [--jobs N] [--sample N]` | runs every built cell at tt_025C_1v80 and ss_n40C_1v28 with no cache, then a model-load session and a sample of states in fresh processes, then two timed `characterize` runs, and writes `reports/bench.md` |
 | `leakwatch kit-median --limit-pct N` | reads both tt files and every built cell's tt state table, writes the per-cell reports and `reports/kit_median.md`, and prints `<cell>_median_pct` for every characterised cell and `released_over_limit`, the count of released cells of use case 1 over the limit |
 
 A corner is a shipped name or a point of a process section (tt, ff, ss, sf, fs) inside the
@@ -196,9 +209,13 @@ failed state, or a file that could not be written) is named on the last line, an
 status is 1. Each transient stops at 20,000 time points (about 100 to 170 for a state of
 the built cells at tt), which fails that state by name.
 
-A run of the three built cells at tt_025C_1v80 in a fresh build folder took 40 s of wall
-time and 61 s of CPU on two cores, with a peak resident size of 97 MiB in its largest
-process (`/usr/bin/time -v taskset -c 0,1 leakwatch characterize --jobs 2`).
+The report *leakwatch bench* (`reports/bench.md`, made by `leakwatch bench --jobs 2` under
+`taskset -c 0,1`) gives the speed. `leakwatch characterize` of the four built cells at
+tt_025C_1v80 took 40.5 s of wall time on two cores into an empty build folder and 3.5 s
+again with its cache full. A looped dfrtp_4 state costs 0.60 s of one core at tt, its share
+of the model load included, against 7.5 s for a fresh ngspice process per state. The
+ngspice processes peaked at 255 MiB and a worker's Python process at 61 MiB. The whole
+bench took 8 min 30 s of wall time and peaked at 255 MiB (`/usr/bin/time -v`).
 
 Bad input (an unknown cell or kit, a missing file, a garbled `when`, a corner name that
 does not parse or lies outside the box, a count or limit that is not positive, a written

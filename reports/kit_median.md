@@ -7,6 +7,7 @@ Every state of the characterised file against the kit's tt leakage_power of the 
 | cell | median % | worst state | pW | least state | pW | released |
 |---|---|---|---|---|---|---|
 | dlxtn_2 | 34.4 | `D&GATE_N&!Q` | 15.04 | `!D&GATE_N&Q` | 5.925 | no |
+| dfrtp_4 | 112.3 | `CLK&D&RESET_B&!Q` | 28.44 | `CLK&!D&RESET_B&Q` | 16.2 | no |
 | inv_1 | 39.4 | `A` | 2.708 | `!A` | 0.2049 | yes |
 | nand2_1 | 30.2 | `A&B` | 5.414 | `!A&!B` | 0.0176 | yes |
 
