@@ -1,7 +1,6 @@
 * POINT {{corner}}
 echo BEGIN {{corner}}
-alterparam vdd={{vdd}}
-reset
+{{supply}}
 option temp={{temp}}
 option reltol={{reltol}} vntol={{vntol}}
 op

@@ -29,8 +29,16 @@ the section of revision 3 where their fix was first written; revision 4 keeps th
        ``set_power_activity -pins``. sdlclkp_1 is reported beside the bank with both
        figures and joins the gate only if the ``M0`` form of its ``when`` makes them agree
        (the architecture, revision 3, §5 and §13).
-     - not yet: comes with the bank (``unbuilt:bank``), together with the measured line
-       for edfxtp_1's Q duty and the ICG line.
+     - The report *sdlclkp_1: when strings with GCLK or M0* (``reports/sdlclkp_1_when.md``,
+       made by ``sta/icg_when.py`` with OpenSTA 3.1.0 and two signoff runs by hand) measured
+       both forms on one instance. OpenSTA reads neither as meant: 8.0 % below the
+       project's weighted sum with GCLK and 7.0 % with M0 at GATE duty 0.5 (6.9 % and 4.5 %
+       at 0.9). With M0 the state duties sum to 1.25 and a duty set on M0 changes nothing;
+       with GCLK, a duty set on GCLK at P(M0) brings OpenSTA onto the project's sum at
+       both duties. signoff reads both forms as meant. The writer keeps the GCLK form.
+
+       not yet: the bank, edfxtp_1's Q duty and the ICG line beside it come with the bank
+       (``unbuilt:bank``).
    * - R2
      - A 2 ns write step is shorter than the kit's slowest setup and pulse widths at
        ss_n40C_1v28, and writes fail or go metastable at training points.
@@ -59,9 +67,11 @@ the section of revision 3 where their fix was first written; revision 4 keeps th
        both reach. That run is weak for dfrtp_4, because every plan starts with RESET_B
        low, which clears the flop whatever the ``.ic`` says.
 
-       not yet: the forced start of a cell with no asynchronous control (sdfxtp_1,
-       edfxtp_1) comes with those cells
-       (``leakwatch:liberty:sky130_fd_sc_hd__sdfxtp_1/tt_025C_1v80/present``).
+       ``tests/test_uc1_cells.py::test_r3_capture_overwrites_the_opposite_stored_state``
+       runs one sdfxtp_1 and one edfxtp_1 plan, cells with no asynchronous control, from
+       an ``.ic`` of the opposite stored state: edfxtp_1 ``CLK&!D&DE&!Q`` starts with Q at
+       1.8 V and ends at 2.1e-9 V, sdfxtp_1 ``CLK&D&!SCD&!SCE&Q`` starts at 2.1e-9 V and ends
+       at 1.8 V.
    * - R4
      - A kit-median gate over written cells alone cannot fail once a missing cell is left
        out, and a ring check run only where a library exists skips a corner that lost
@@ -75,8 +85,12 @@ the section of revision 3 where their fix was first written; revision 4 keeps th
        on ``signoff/pending`` as a ``present`` row, judged by the liberty check in both
        signoff runs of ``make test``.
 
-       not yet: the ring part comes with the ring (``unbuilt:ring``), and the fault
-       "nW labelled pW" comes with verify (``unbuilt:fault:nw_labelled_pw``).
+       The fault "nW labelled pW" (``tests/faults/nw_labelled_pw.patch``) is a
+       ``[[fault]]`` of ``signoff/leakwatch.toml`` that the verify row (``verify_misses``)
+       must catch in both signoff runs of ``make test``. While no cell of the six is
+       released, the kit-median count cannot see it.
+
+       not yet: the ring part comes with the ring (``unbuilt:ring``).
    * - R5
      - The two ``_ccsnoise`` files among the 18 names of the kit's lib folder break a
        strict name parse or make duplicate corners under a loose one.
@@ -197,8 +211,13 @@ the section of revision 3 where their fix was first written; revision 4 keeps th
      - wrong figure shipped
      - Checks 9.2, 9.3 and 9.6 also hold values below 20 pW within 10 %, and their points
        include temperatures below 0 C (the architecture, revision 3, §9 and §10).
-     - not yet: the fixture comes with verify (``unbuilt:verify``), and the cold points
-       with check 9.2 (``unbuilt:loop_vs_single``) and gate 9.6 (``unbuilt:heldout``).
+     - ``tests/test_verify.py::test_power_below_twenty_picowatts_just_past_ten_percent``
+       (a 5 pW state 10.1 % off in either direction fails and 9.9 % passes, where max(5 %, 1 pW)
+       alone would pass 20 %) and
+       ``tests/test_verify.py::test_pin_within_the_floor_passes``.
+
+       not yet: the cold points come with check 9.2 (``unbuilt:loop_vs_single``) and gate
+       9.6 (``unbuilt:heldout``).
    * - R16
      - A cell that misses its median at tt would still ship at every other corner, where
        no median exists.
@@ -219,8 +238,11 @@ the section of revision 3 where their fix was first written; revision 4 keeps th
      - ``tests/test_written.py::test_pg_currents_keep_sign_and_unit`` compares each
        written ``pg_current`` of dlxtn_2 ``D&GATE_N&Q`` with the run's state table.
 
-       not yet: the swapped-pin fixture comes with verify (``unbuilt:verify``), and the
-       surrogate's KCL with the surrogate (``unbuilt:surrogate``).
+       ``tests/test_verify.py::test_swapped_vpwr_and_vpb_fail_with_the_same_power`` and
+       ``tests/test_verify.py::test_sign_of_a_pin_is_compared``; ``leakwatch verify`` runs
+       as the ``verify_misses`` row of both signoff runs of ``make test``.
+
+       not yet: the surrogate's KCL comes with the surrogate (``unbuilt:surrogate``).
    * - R18
      - With every cell of the six over its median, a gate on the worst written cell has
        no value, and signoff fails a figure with no value.
@@ -563,6 +585,38 @@ the section of revision 3 where their fix was first written; revision 4 keeps th
 
        not yet: the choice of ``itl1`` across corners comes with the gmin study
        (``unbuilt:gmin_study``).
+
+Faults that must fail
+---------------------
+
+Each fault of the architecture's table of faults is a patch under ``tests/faults/`` whose
+first lines say that it is a deliberate test bug. signoff applies it to a copy of the project,
+rewrites the libraries from the cached runs (``python -m leakwatch characterize``) and runs
+the named row of the specification, which must then fail. Both signoff runs of ``make test``
+run all three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - fault
+     - patch
+     - caught by
+   * - one pin inverted in a ``when``
+     - ``tests/faults/when_pin_inverted.patch``: nand2_1 ``A&B`` (5.414 pW) and ``!A&B``
+       (0.2048 pW) written under each other's ``when``
+     - ``verify_misses`` (check 9.3); the same swap on a written file is
+       ``tests/test_verify.py::test_verify_catches_an_inverted_pin``
+   * - nW values labelled pW
+     - ``tests/faults/nw_labelled_pw.patch``
+     - ``verify_misses`` (check 9.3)
+   * - ``cell_leakage_power`` written as the worst state
+     - ``tests/faults/cell_leakage_worst_state.patch``
+     - ``weighted_mean_misses`` (check 9.4); a cell just past 0.1 % is
+       ``tests/test_verify.py::test_weighted_mean_catches_a_cell_just_past``
+   * - dominant off NMOS of dfrtp_4 at twice its length
+     - not yet: comes with the watch (``unbuilt:fault:dfrtp_4_length_doubled``)
+     -
 
 Cases from the second reading of the plan
 -----------------------------------------

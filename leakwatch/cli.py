@@ -6,12 +6,12 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import bench, cache, cellmodel, compare, liberty, measure, probability, results, spice
+from . import bench, cache, cellmodel, compare, liberty, measure, probability, results, spice, verify
 from . import kit as kitmod
 from . import states as statesmod
 from .errors import CouldNotRun, InputError, RunFailure
 
-BUILT_CELLS = ("dlxtn_2", "dfrtp_4", "inv_1", "nand2_1")
+BUILT_CELLS = ("dfbbp_1", "sdfxtp_1", "edfxtp_1", "dlxtn_2", "sdlclkp_1", "dfrtp_4", "inv_1", "nand2_1")
 REFERENCE = "tt_025C_1v80"              # where the kit median is taken (architecture §9.1)
 CHARACTERISED = "characterised"
 RELEASED = "released"
@@ -240,6 +240,89 @@ def kit_median(args, argv) -> int:
     return 0
 
 
+# ---------------------------------------------------------------- verify and weighted mean
+
+def _written_file(kit, path: Path, wanted: list[str] | None):
+    """A written file read whole and checked: its corner, its cells, and every cell's model,
+    reachable states and written values, each `when` parsed back into a state."""
+    header, cells = liberty.read_library(path)
+    if not cells:
+        raise InputError(f"{path} holds no cell")
+    missing = [c for c in (wanted or []) if c not in cells]
+    if missing:
+        raise InputError(f"{path} lacks {', '.join(missing)}")
+    name = str(header.get("default_operating_conditions", "")).strip().strip('"')
+    corner = kitmod.check_corner(kitmod.parse_corner(name), kitmod.list_corners(kit)[0])
+    try:
+        volts, temp = float(header["nom_voltage"]), float(header["nom_temperature"])
+    except (KeyError, ValueError):
+        raise InputError(f"{path.name}: header lacks nom_voltage or nom_temperature") from None
+    if abs(volts - corner.vdd) > 1e-9 or abs(temp - corner.temp) > 1e-9:
+        raise InputError(f"{path.name}: header says {volts:g} V, {temp:g} C; its corner {corner.name} does not")
+    unknown = [c for c in cells if c not in BUILT_CELLS]
+    if unknown:
+        raise InputError(f"{path.name} holds {', '.join(unknown)}, which is not a built cell")
+    shipped = kitmod.read_shipped(kit.lib_path(REFERENCE), list(cells))
+    read = {}
+    for cell, rc in cells.items():
+        model = cellmodel.build(cell, shipped.cells[cell])
+        reachable = statesmod.enumerate_states(model)[0]
+        read[cell] = (model, reachable, *verify.written_states(model, reachable, rc, path.name), rc)
+    return corner, read
+
+
+def verify_command(args, argv) -> int:
+    kit = kitmod.open_kit(args.kit)
+    path = Path(args.lib)
+    corner, read = _written_file(kit, path, args.cell)
+
+    # every state again, with no cache entry read or written
+    build = Path(args.build)
+    setups = spice.setup_cells(kit, [model for model, *_rest in read.values()], build)
+    pool = spice.Pool(build, workers=args.jobs)
+    runs = results.characterize(pool, setups, [corner], store=None)
+    comparisons = []
+    for cell, (model, reachable, power, currents, _rc) in read.items():
+        run = runs[(cell, corner.name)]
+        if run.failures:
+            sid, why = next(iter(run.failures.items()))
+            raise CouldNotRun(f"verify could not run {cell} {next(s.when for s in reachable if s.id == sid)} "
+                              f"at {corner.name}: {why}")
+        for s in reachable:
+            comparisons += verify.state_comparisons(cell, s.when, power[s.id], currents[s.id], run.measured[s.id])
+    misses = [c for c in comparisons if not c.passed]
+    top = verify.worst(comparisons)
+    for c in sorted(misses, key=lambda c: -c.ratio)[:20]:
+        print(f"miss: {c.cell} {c.when} {c.pin}: written {c.written:.6g}, direct {c.direct:.6g}, "
+              f"{c.ratio:.3g} times the allowed difference")
+    print(f"worst: {top.cell} {top.when} {top.pin}: written {top.written:.6g}, direct {top.direct:.6g}")
+    print(f"compared = {len(comparisons)}")
+    print(f"worst_ratio = {top.ratio:.4g}")
+    print(f"misses = {len(misses)}")
+    return 0
+
+
+def weighted_mean_command(args, argv) -> int:
+    kit = kitmod.open_kit(args.kit)
+    path = Path(args.lib)
+    _corner, read = _written_file(kit, path, None)
+    given = probability.parse_probabilities(args.probability)
+    pins = {p for model, *_rest in read.values() for p in model.inputs}
+    unknown = sorted(set(given) - pins)
+    if unknown:
+        raise InputError(f"--probability names {', '.join(unknown)}, which no cell of {path.name} has")
+    checks = [verify.weighted_mean(model, reachable, power, rc.cell_leakage_power, given)
+              for model, reachable, power, _currents, rc in read.values()]
+    misses = [c for c in checks if not c.passed]
+    top = verify.worst_mean(checks)
+    for c in misses:
+        print(f"miss: {c.cell}: cell_leakage_power {c.written:.6g} W, weighted sum {c.recomputed:.6g} W")
+    print(f"worst: {top.cell}: cell_leakage_power {top.written:.6g} W, weighted sum {top.recomputed:.6g} W")
+    print(f"worst_pct = {100 * top.relative:.4g}")
+    print(f"misses = {len(misses)}")
+    return 0
+
+
 # ---------------------------------------------------------------- bench
 
 def bench_command(args, argv) -> int:
@@ -303,6 +386,16 @@ def main(argv: list[str] | None = None) -> int:
     km.add_argument("--results", default=f"build/results/{REFERENCE}", help="the state tables, one a cell")
     km.add_argument("--reports", default="reports")
     km.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    ve = sub.add_parser("verify", help="simulate every state of a written file again and compare")
+    ve.add_argument("--lib", default=f"build/lib/{CHARACTERISED}/{lib_name(REFERENCE)}")
+    ve.add_argument("--cell", action="append", help="a cell the file must hold (repeatable)")
+    ve.add_argument("--jobs", type=_positive(int), default=None, help="workers (default: one a core)")
+    ve.add_argument("--build", default="build/verify")
+    ve.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    wm = sub.add_parser("weighted-mean", help="cell_leakage_power against the weighted sum of the file's states")
+    wm.add_argument("--lib", default=f"build/lib/{CHARACTERISED}/{lib_name(REFERENCE)}")
+    wm.add_argument("--probability", action="append", help="PIN=P, the probability that an input is 1")
+    wm.add_argument("--kit", default=kitmod.DEFAULT_KIT)
     be = sub.add_parser("bench", help="states per core-second, model load and the loop against fresh processes")
     be.add_argument("--corner", action="append", help=f"default {' and '.join(bench.BENCH_CORNERS)} (repeatable)")
     be.add_argument("--cell", action="append", help="short cell name (default: every built cell; repeatable)")
@@ -316,6 +409,10 @@ def main(argv: list[str] | None = None) -> int:
             return characterize(args, argv[1:])
         if args.cmd == "bench":
             return bench_command(args, argv[1:])
+        if args.cmd == "verify":
+            return verify_command(args, argv[1:])
+        if args.cmd == "weighted-mean":
+            return weighted_mean_command(args, argv[1:])
         return kit_median(args, argv[1:])
     except (InputError, CouldNotRun) as exc:
         print(f"leakwatch: {exc}", file=sys.stderr)

@@ -64,7 +64,10 @@ def run_round(pool: spice.Pool, setups: list[spice.CellSetup], todo: dict, hold:
         models = {s.models: cache.files_digest(cache.included_files(s.models)) for s in setups}
         digest = measurement_digest()
         for setup, b in blocks:
+            # The key holds the files' contents, not where they lie, so a copy of the build
+            # folder elsewhere (signoff's fault runs) finds its entries.
             deck = spice.loop_deck(setup, b.corner.process, [b], options)
+            deck = deck.replace(str(setup.netlist), setup.netlist.name).replace(str(setup.models), setup.models.name)
             keys[(setup.cell, b.tag)] = cache.block_key(deck, setup.netlist, setup.spinit, models[setup.models],
                                                         options, digest)
             found = store.get(keys[(setup.cell, b.tag)])
@@ -123,8 +126,7 @@ def _simulate(pool: spice.Pool, blocks: list, options: str) -> dict:
                     label = f"{setup.cell} {b.state.when} at {corner.name}"
                     tran = measure.transient(fields, spice.loop_nodes(setup), setup.model.inputs, label)
                     seeds.append(spice.Seed(b.state, {n: v / corner.vdd for n, v in tran.volts.items()}))
-            if seeds:
-                decks.append((setup, corner.process, seeds, [corner]))
+            decks += [(setup, corner.process, chunk, [corner]) for chunk in _chunks(seeds, spice.MAX_INSTANCES)]
     ops = _op_runs(pool, decks, options)
 
     # A fallback or an error at a point voids every instance solved there, so each runs again

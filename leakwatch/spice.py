@@ -23,6 +23,7 @@ DECKS = ROOT / "decks"
 OPTIONS_FILE = DECKS / "options.txt"
 MAX_BLOCKS = 120            # states a session
 MAX_POINTS = 20000          # time points a state's transient
+MAX_INSTANCES = 16          # states an op deck; at 32 the tightened op of sdfxtp_1 left Newton
 PG_SOURCES = ("vpwr", "vpb", "vnb", "vgnd")
 HOLD_SAMPLES = 50           # linearized hold: sample 5 is t_hold/10, sample 50 is t_hold
 
@@ -209,6 +210,7 @@ def op_deck(setup: CellSetup, section: str, seeds: list[Seed], corners: list[kit
     reltol, vntol = option_value("reltol", options), option_value("vntol", options)
     tighter = measure.THRESHOLDS["tightening"]
     point_tpl = (DECKS / "op_point.sp").read_text()
+    loaded = num(corners[0].vdd)
     for c in corners:
         if c.process != section:
             raise ValueError(f"corner {c.name} is not of section {section}")
@@ -229,8 +231,12 @@ def op_deck(setup: CellSetup, section: str, seeds: list[Seed], corners: list[kit
                     breakdown += _grab(f"d{j}_{p}", f"{device_path(name, model, 'x' + tag)}[{p}]")
                     fields.append(f"d{j}_{p}=$f_d{j}_{p}")
             lets += base + breakdown + [f"echo OP {setup.cell} {c.name} {seed.state.id} " + " ".join(fields)]
+        # The deck starts at the first corner's vdd, so only a change of supply needs the
+        # circuit reloaded, which costs about as much as the first load.
+        supply = "" if num(c.vdd) == loaded else f"alterparam vdd={num(c.vdd)}\nreset"
+        loaded = num(c.vdd)
         points.append(render(point_tpl, {
-            "corner": c.name, "vdd": num(c.vdd), "temp": num(c.temp),
+            "corner": c.name, "supply": supply, "temp": num(c.temp),
             "reltol": num(reltol), "vntol": num(vntol),
             "reltol_tight": num(reltol / tighter), "vntol_tight": num(vntol / tighter),
             "lets": "\n".join(lets), "lets_tight": "\n".join(tight)}))

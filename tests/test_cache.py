@@ -82,6 +82,18 @@ def test_one_more_corner_runs_only_that_corners_states(setups, tmp_path, logged)
     assert len(sessions("op")) == 2
 
 
+def test_same_netlist_elsewhere_reads_the_cache(setups, tmp_path, logged):
+    _cut, sessions, _log = logged
+    store = cache.Cache(tmp_path / "cache")
+    setup = setups["inv_1"]
+    run(setup, [TT], store, tmp_path)
+    moved = tmp_path / "elsewhere" / setup.netlist.name
+    moved.parent.mkdir()
+    moved.write_text(setup.netlist.read_text())
+    run(dataclasses.replace(setup, netlist=moved), [TT], store, tmp_path)
+    assert len(sessions("loop")) == 1
+
+
 def test_changed_threshold_runs_again(setups, tmp_path, logged, monkeypatch):
     _cut, sessions, _log = logged
     store = cache.Cache(tmp_path / "cache")

@@ -2,7 +2,9 @@ import re
 
 import pytest
 
-from leakwatch import kit, measure, results, sequences, spice
+from leakwatch import kit, measure, results, spice
+from tests.test_uc1_cells import block, rail, run_loop
+from tests.test_uc1_cells import state as cell_state
 
 TT = kit.parse_corner("tt_025C_1v80")
 HOLD = measure.HOLDS[0]
@@ -10,29 +12,7 @@ PAIR = ("CLK&D&RESET_B&Q", "CLK&D&RESET_B&!Q")
 
 
 def state(enumerated, when: str):
-    return next(s for s in enumerated["dfrtp_4"][0] if s.when == when)
-
-
-def block(setup, target) -> spice.Block:
-    return spice.Block(TT, target, sequences.plan(setup.model, target), HOLD)
-
-
-def rail(volts: float) -> int | None:
-    for level in (0, 1):
-        if measure.reached_ok(level, volts, TT.vdd):
-            return level
-    return None
-
-
-def run_loop(sky130, setup, text: str, folder) -> tuple[dict, str]:
-    """({state id: Transient}, raw output) of one loop session."""
-    raw = spice.run_deck(text, sky130.spinit, folder)
-    out = spice.parse_output(raw, "dfrtp_4", ("STATE",))
-    assert out.ended and not out.errors, out.errors
-    nodes = spice.loop_nodes(setup)
-    trans = {key.split(".")[1]: measure.transient(fields, nodes, setup.model.inputs, key)
-             for (_kind, key), fields in out.lines.items()}
-    return trans, raw
+    return cell_state(enumerated, "dfrtp_4", when)
 
 
 # ---------------------------------------------------------------- power-up forced the other way

@@ -21,24 +21,74 @@ def test_all_eight_cells_have_104_states(enumerated):
     assert sum(len(r) for r, _ in enumerated.values()) == 104
 
 
-def test_dfbbp_1_forced_values_by_hand(models, enumerated):
+def term(names, values) -> str:
+    """The `when` product of pins at these levels."""
+    return "&".join(name if value else "!" + name for name, value in zip(names, values))
+
+
+def table_of(r, imp, var: str) -> tuple[dict, dict]:
+    """Reachable states as {(inputs..., stored): when} and impossible ones as {...: rule}."""
+    return ({(*dict(s.inputs).values(), dict(s.stored)[var]): s.when for s in r},
+            {(*dict(x.inputs).values(), dict(x.stored)[var]): x.rule for x in imp})
+
+
+# RESET_B, SET_B -> forced IQ, Q_N and the rule of the other IQ (both high leave IQ free)
+DFBBP_1_CONTROLS = {
+    (0, 0): (1, 0, "clear and preset both asserted force IQ=1 (clear_preset_var1)"),
+    (0, 1): (0, 1, "asserted clear forces IQ=0"),
+    (1, 0): (1, 0, "asserted preset forces IQ=1"),
+}
+
+
+def test_dfbbp_1_states_against_a_truth_table(models, enumerated):
     m = models["dfbbp_1"]
-    r, imp = enumerated["dfbbp_1"]
-    # the truth table: SET_B low presets (Q=1), RESET_B low clears (Q=0); both low: clear_preset_var1 H
-    # and clear_preset_var2 L, so Q=1 and Q_N=0; both high: Q free
-    for ins in itertools.product((0, 1), repeat=4):
-        env = dict(zip(m.inputs, ins))
-        want = {(0, 0): 1, (0, 1): 0, (1, 0): 1, (1, 1): None}[(env["RESET_B"], env["SET_B"])]
-        assert m.forced(m.storage[0], env) == want, env
-    both = m.full_env({"CLK": 0, "D": 0, "RESET_B": 0, "SET_B": 0}, {"IQ": 1})
-    assert (both["Q"], both["Q_N"]) == (1, 0)
-    one = m.full_env({"CLK": 0, "D": 0, "RESET_B": 0, "SET_B": 1}, {"IQ": 0})
-    assert (one["Q"], one["Q_N"]) == (0, 1)
-    rules = {x.rule for x in imp}
-    assert rules == {"asserted clear forces IQ=0", "asserted preset forces IQ=1",
-                     "clear and preset both asserted force IQ=1 (clear_preset_var1)"}
-    assert "!CLK&!D&!RESET_B&!SET_B" in {s.when for s in r}          # forced: Q not named
-    assert "CLK&D&RESET_B&SET_B&Q" in {s.when for s in r}            # free: named through Q
+    st = m.storage[0]
+    assert m.inputs == ["CLK", "D", "RESET_B", "SET_B"]
+    assert [(p.name, p.function_text) for p in m.outputs] == [("Q", "IQ"), ("Q_N", "IQ_N")]
+    assert (st.clear_preset_var1, st.clear_preset_var2) == ("H", "L")
+
+    reachable, impossible = {}, {}
+    for row in itertools.product((0, 1), repeat=5):
+        *inputs, iq = row
+        control = DFBBP_1_CONTROLS.get(tuple(inputs[2:]))
+        if control is None:
+            reachable[row] = term(m.inputs + ["Q"], row)
+        elif control[0] == iq:
+            reachable[row] = term(m.inputs, inputs)
+        else:
+            impossible[row] = control[2]
+    assert (len(reachable), len(impossible)) == (20, 12)
+    assert table_of(*enumerated["dfbbp_1"], "IQ") == (reachable, impossible)
+
+    # With both asserted, Q follows clear_preset_var1 and Q_N follows clear_preset_var2 rather than !Q.
+    for row in reachable:
+        *inputs, iq = row
+        env = dict(zip(m.inputs, inputs))
+        control = DFBBP_1_CONTROLS.get(tuple(inputs[2:]))
+        assert m.forced(st, {**env, "IQ": iq}) == (control[0] if control else None), row
+        outputs = m.full_env(env, {"IQ": iq})
+        assert (outputs["Q"], outputs["Q_N"]) == (iq, control[1] if control else 1 - iq), row
+
+
+@pytest.mark.parametrize("cell, pins, reads", [
+    ("sdfxtp_1", ["CLK", "D", "SCD", "SCE"], {"D", "SCD", "SCE"}),
+    ("edfxtp_1", ["CLK", "D", "DE"], {"D", "DE", "IQ"}),        # DE low feeds Q back
+])
+def test_flop_without_clear_or_preset_holds_every_state(models, enumerated, cell, pins, reads):
+    m = models[cell]
+    st = m.storage[0]
+    assert m.inputs == pins
+    assert [(p.name, p.function_text) for p in m.outputs] == [("Q", "IQ")]
+    assert (st.kind, st.clear, st.preset) == ("ff", None, None)
+    assert st.next_state.names() == reads
+
+    rows = list(itertools.product((0, 1), repeat=len(pins) + 1))
+    assert table_of(*enumerated[cell], "IQ") == ({row: term(pins + ["Q"], row) for row in rows}, {})
+    assert all(s.free == ("IQ",) for s in enumerated[cell][0])
+    for row in rows:
+        env = {**dict(zip(pins, row)), "IQ": row[-1]}
+        assert m.forced(st, env) is None, row
+        assert m.full_env(dict(zip(pins, row)), {"IQ": row[-1]})["Q"] == row[-1]
 
 
 def _edge(m, before: dict, stored: dict) -> int:
@@ -112,7 +162,7 @@ def test_edfxtp_1_enable_capture_by_hand(models):
     assert m.step({"CLK": 1, "D": 1, "DE": 1}, {"CLK": 0, "D": 1, "DE": 1}, {"IQ": 0})["IQ"] == 0
 
 
-def test_sdlclkp_1_statetable_by_hand(models, enumerated):
+def test_sdlclkp_1_statetable_by_hand(models):
     m = models["sdlclkp_1"]
     st = m.storage[0]
     assert (st.kind, st.var) == ("statetable", "M0")
@@ -126,11 +176,45 @@ def test_sdlclkp_1_statetable_by_hand(models, enumerated):
     assert m.step({"CLK": 0, "GATE": 1, "SCE": 0}, {"CLK": 1, "GATE": 1, "SCE": 0}, {"M0": 1})["M0"] == 1
     assert m.step({"CLK": 1, "GATE": 1, "SCE": 0}, {"CLK": 1, "GATE": 0, "SCE": 0}, {"M0": 1})["M0"] == 1
     assert m.step({"CLK": 1, "GATE": 0, "SCE": 0}, {"CLK": 0, "GATE": 0, "SCE": 0}, {"M0": 1})["M0"] == 0
-    _, imp = enumerated["sdlclkp_1"]
-    for x in imp:
-        ins, stv = dict(x.inputs), dict(x.stored)
-        assert ins["CLK"] == 0 and stv["M0"] != int(ins["GATE"] or ins["SCE"])
-        assert x.rule.startswith("statetable row CLK=L")
+
+
+# CLK, GATE, SCE, M0 and the state's `when`, or the rule that makes the combination impossible
+SDLCLKP_1_TABLE = [
+    (0, 0, 0, 0, "!CLK&!GATE&!SCE", None),
+    (0, 0, 0, 1, None, "statetable row CLK=L GATE=L SCE=L forces M0=0"),
+    (0, 0, 1, 0, None, "statetable row CLK=L GATE=L SCE=H forces M0=1"),
+    (0, 0, 1, 1, "!CLK&!GATE&SCE", None),
+    (0, 1, 0, 0, None, "statetable row CLK=L GATE=H SCE=L forces M0=1"),
+    (0, 1, 0, 1, "!CLK&GATE&!SCE", None),
+    (0, 1, 1, 0, None, "statetable row CLK=L GATE=H SCE=H forces M0=1"),
+    (0, 1, 1, 1, "!CLK&GATE&SCE", None),
+    (1, 0, 0, 0, "CLK&!GATE&!SCE&!GCLK", None),
+    (1, 0, 0, 1, "CLK&!GATE&!SCE&GCLK", None),
+    (1, 0, 1, 0, "CLK&!GATE&SCE&!GCLK", None),
+    (1, 0, 1, 1, "CLK&!GATE&SCE&GCLK", None),
+    (1, 1, 0, 0, "CLK&GATE&!SCE&!GCLK", None),
+    (1, 1, 0, 1, "CLK&GATE&!SCE&GCLK", None),
+    (1, 1, 1, 0, "CLK&GATE&SCE&!GCLK", None),
+    (1, 1, 1, 1, "CLK&GATE&SCE&GCLK", None),
+]
+
+
+def test_sdlclkp_1_states_against_a_truth_table(models, enumerated):
+    m = models["sdlclkp_1"]
+    st = m.storage[0]
+    assert m.inputs == ["CLK", "GATE", "SCE"]
+    assert [(p.name, p.function_text) for p in m.outputs] == [("GCLK", "(CLK*M0)")]
+    # the kit's table: "L L L : - : L,L L H : - : H,L H L : - : H,L H H : - : H,H - - : - : N"
+    assert st.table_inputs == ("CLK", "GATE", "SCE")
+    assert st.table_rows == ((("L", "L", "L"), "L"), (("L", "L", "H"), "H"), (("L", "H", "L"), "H"),
+                             (("L", "H", "H"), "H"), (("H", "-", "-"), "N"))
+
+    reachable = {row[:4]: row[4] for row in SDLCLKP_1_TABLE if row[4]}
+    impossible = {row[:4]: row[5] for row in SDLCLKP_1_TABLE if row[5]}
+    assert (len(reachable), len(impossible)) == (12, 4)
+    assert table_of(*enumerated["sdlclkp_1"], "M0") == (reachable, impossible)
+    for s in enumerated["sdlclkp_1"][0]:
+        assert s.free == (("M0",) if dict(s.inputs)["CLK"] else ()), s.when
 
 
 def test_ring_cells_by_hand(models):

@@ -255,3 +255,55 @@ def test_inv_1_against_a_hand_deck_at_its_temperature(tt_run, inv_1_by_hand, cor
 
 def test_inv_1_hand_deck_leaks_ten_times_more_at_100_c(inv_1_by_hand):
     assert inv_1_by_hand["tt_100C_1v80"]["ivpwr"] >= 10 * inv_1_by_hand["tt_025C_1v80"]["ivpwr"] > 0
+
+
+# ---------------------------------------------------------------- clock gate with the latch closed
+
+SDLCLKP_1 = """sdlclkp_1 {when}: one state, DC operating point with the latch seeded
+.lib "{models}" tt
+.include "{netlist}"
+.options {options}
+.temp 25
+VPWR vpwr 0 1.8
+VPB vpb 0 1.8
+VGND vgnd 0 0
+VNB vnb 0 0
+VCLK clk 0 1.8
+VGATE gate 0 1.8
+VSCE sce 0 0
+Xdut clk gate sce vgnd vnb vpb vpwr gclk sky130_fd_sc_hd__sdlclkp_1
+* CLK high closes the latch, so both of its storage nodes are seeded to choose M0.
+.nodeset v(xdut.a_464_315#)={m0} v(xdut.a_286_413#)={m0_n}
+.control
+set num_threads=1
+op
+let ivpwr = -i(vpwr)
+let ivpb = -i(vpb)
+let ivnb = -i(vnb)
+let ivgnd = -i(vgnd)
+print ivpwr ivpb ivnb ivgnd v(gclk) v(xdut.a_464_315#)
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("when, m0", [("CLK&GATE&!SCE&GCLK", 1), ("CLK&GATE&!SCE&!GCLK", 0)])
+def test_sdlclkp_1_closed_latch_against_a_hand_deck(sky130, tt_run, tmp_path, when, m0):
+    # M0 is a_464_315#, the inverter output of the latch node a_286_413#
+    netlist = tt_run["build"] / "netlists" / "sky130_fd_sc_hd__sdlclkp_1.spice"
+    text = netlist.read_text()
+    assert re.search(r"^\.subckt sky130_fd_sc_hd__sdlclkp_1 CLK GATE SCE VGND VNB VPB VPWR GCLK\s*$", text, re.M)
+    assert re.search(r"^X\d+ a_464_315# a_286_413# VPWR VPB sky130_fd_pr__pfet_01v8_hvt ", text, re.M)
+    assert re.search(r"^X\d+ a_464_315# a_286_413# VGND VNB sky130_fd_pr__nfet_01v8 ", text, re.M)
+    (tmp_path / ".spiceinit").write_text(sky130.spinit.read_text())
+    vals = ngspice_prints(tmp_path / "hand.sp", SDLCLKP_1.format(
+        when=when, models=sky130.models, netlist=netlist, options=spice.options_text(),
+        m0=f"{m0 * 1.8:g}", m0_n=f"{(1 - m0) * 1.8:g}"))
+    row = state_row(tt_run["results"], "sdlclkp_1", when)
+    assert measure.reached_ok(m0, vals["v(xdut.a_464_315#)"], 1.8)
+    assert measure.reached_ok(m0, vals["v(gclk)"], 1.8), vals["v(gclk)"]
+    assert row["written_from"] == "op"
+    floor = float(row["floor_A"])
+    for pg, key in (("VPWR", "ivpwr"), ("VPB", "ivpb"), ("VNB", "ivnb"), ("VGND", "ivgnd")):
+        assert measure.agrees(vals[key], float(row[f"I_{pg}_A"]), 0.01, floor), (pg, vals[key], row[f"I_{pg}_A"])

@@ -6,8 +6,10 @@ import pytest
 
 from leakwatch import sequences
 from leakwatch.sequences import RAMP_S, STEP_S, Plan
+from tests.conftest import CELLS
 
 VDD = 1.8
+MAX_STEPS = 16
 
 
 def all_plans(models, enumerated):
@@ -22,17 +24,17 @@ def test_steps_and_ramp_are_the_architecture_figures():
     assert RAMP_S == 100e-12
 
 
-def test_plan_reaches_target_from_every_powerup(models, enumerated):
-    count = 0
-    for m, s, p in all_plans(models, enumerated):
+@pytest.mark.parametrize("cell", CELLS)
+def test_plan_reaches_target_from_every_powerup(models, enumerated, cell):
+    m = models[cell]
+    for s in enumerated[cell][0]:
+        p = sequences.plan(m, s)
         target_stored = tuple(v for _, v in s.stored)
-        target_inputs = tuple(v for _, v in s.inputs)
         assert p.state_id == s.id
-        assert p.vectors[-1] == target_inputs, s.when
+        assert p.vectors[-1] == tuple(v for _, v in s.inputs), s.when
+        assert p.steps <= MAX_STEPS, (s.when, p.steps)
         for powerup in itertools.product((0, 1), repeat=len(m.stored_vars)):
-            assert sequences.simulate(m, p, powerup) == target_stored, (m.name, s.when, powerup)
-        count += 1
-    assert count == 104
+            assert sequences.simulate(m, p, powerup) == target_stored, (s.when, powerup)
 
 
 def test_plan_starts_low_and_changes_one_input_per_step(models, enumerated):

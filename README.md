@@ -46,8 +46,8 @@ reason; it is not a sign-off.
 ## Method
 
 The cells are the six sequential cells of use case 1 (dfbbp_1, sdfxtp_1, edfxtp_1, dlxtn_2,
-sdlclkp_1, dfrtp_4) and the two ring cells of use case 3 (inv_1, nand2_1). Built so far:
-dlxtn_2, dfrtp_4, inv_1 and nand2_1 at tt_025C_1v80.
+sdlclkp_1, dfrtp_4) and the two ring cells of use case 3 (inv_1, nand2_1). All eight are
+built at tt_025C_1v80.
 
 - **States.** The function model is read from the shipped Liberty (`function`, `ff`,
   `latch`, `statetable`). A combination whose stored value the inputs force to the other
@@ -136,23 +136,28 @@ confirmed op after the first 10 s hold.
 
 | cell | states | kit median | worst state (pW) | least state (pW) | released |
 |---|---|---|---|---|---|
+| dfbbp_1 | 20 of 32 | 63.1 % | `CLK&D&RESET_B&SET_B&!Q` 29.97 | `!CLK&!D&!RESET_B&!SET_B` 12.61 | no, over the 25 % limit |
+| sdfxtp_1 | 32 of 32 | 67.7 % | `CLK&D&SCD&SCE&!Q` 21.68 | `CLK&!D&!SCD&!SCE&Q` 10.14 | no, over the 25 % limit |
+| edfxtp_1 | 16 of 16 | 53.3 % | `CLK&D&DE&Q` 23.28 | `!CLK&!D&!DE&!Q` 10.72 | no, over the 25 % limit |
 | dlxtn_2 | 6 of 8 | 34.4 % | `D&GATE_N&!Q` 15.04 | `!D&GATE_N&Q` 5.925 | no, over the 25 % limit |
+| sdlclkp_1 | 12 of 16 | 42.6 % | `CLK&GATE&!SCE&GCLK` 19.04 | `!CLK&!GATE&!SCE` 8.174 | no, over the 25 % limit |
 | dfrtp_4 | 12 of 16 | 112.3 % | `CLK&D&RESET_B&!Q` 28.44 | `CLK&!D&RESET_B&Q` 16.20 | no, over the 25 % limit |
 | inv_1 | 2 of 2 | 39.4 % (printed, not gated) | `A` 2.708 | `!A` 0.2049 | yes |
 | nand2_1 | 4 of 4 | 30.2 % (printed, not gated) | `A&B` 5.414 | `!A&!B` 0.0176 | yes |
 
 The installed models do not reproduce the kit's tt tables state by state (the known risk of
-the architecture, §9). In every dlxtn_2 and dfrtp_4 state and in the ring cells'
+the architecture, §9). In every state of the six sequential cells and in the ring cells'
 high-leakage states (inv_1 `A`, nand2_1 `A&B`), an off pfet_01v8_hvt leaking gate-induced
 drain leakage (GIDL) into VPB is the dominant device, and GIDL makes up 89 to 100 % of the
 state's current. The models give such a device 2.25 pA at w=0.42 and 1.50 pA at w=1, so the
 dlxtn_2 states whose dominant devices are narrow ones read 51 to 57 % above the kit, every
 dfrtp_4 state, whose dominant devices are all w=0.42, 64 to 232 % above it, and inv_1 `A`,
-one w=1 device, 74 % below it. The states carried by off nfets depend on the junction geometry: on
+one w=1 device, 74 % below it. The states of dfbbp_1, sdfxtp_1, edfxtp_1 and sdlclkp_1 range
+from -43 to +267 % of the kit's. The states carried by off nfets depend on the junction geometry: on
 the extracted layout nand2_1 `!A&!B` reads 0.0176 pW, where the kit's SPICE netlist, with
-its default junction current, read 0.0587 pW. dlxtn_2 and dfrtp_4 therefore stay in the
-characterised file and leave the released one, and stand on `signoff/pending` with their
-medians. Nothing
+its default junction current, read 0.0587 pW. The six sequential cells therefore stay in
+the characterised file and leave the released one, and stand on `signoff/pending` with
+their medians. Nothing
 in the decks or the options was changed towards the kit.
 
 ## Using the files
@@ -169,6 +174,13 @@ in the decks or the options was changed towards the kit.
   with no internal power, while the timing arcs come from the kit's file. The pin
   capacitances come from this file, which has none, so the delays come out short (a chain
   of two inv_1 at tt: 0.03 ns, against 0.05 ns from the kit's file alone).
+- **sdlclkp_1's `when`** names its latch through GCLK, as the kit does
+  (`CLK&GATE&!SCE&GCLK`). OpenSTA 3.1.0 gives GCLK the clock gate's duty P(CLK)·P(GATE) and
+  takes it as independent of CLK, so its leakage of one sdlclkp_1 reads 8.0 % below the
+  weighted `cell_leakage_power` at duty 0.5 on every input. Setting GCLK's duty to P(M0),
+  that is P(GATE|SCE), with `set_power_activity -pins` brings it onto the weighted sum; the
+  `M0` form is worse, and a duty set on M0 changes nothing (report *sdlclkp_1: when strings
+  with GCLK or M0*, `reports/sdlclkp_1_when.md`).
 - **Comparing two runs.** Until the watch is built, compare the state tables under
   `build/results/<corner>/<cell>.csv` of the two runs. Each begins with `# key: value`
   lines that say what it was made from (the SHA-256 of the extracted netlist, the options,
@@ -195,6 +207,8 @@ in the decks or the options was changed towards the kit.
 | command | does |
 |---|---|
 | `leakwatch characterize [--corner C] [--cell X] [--probability PIN=P] [--jobs N] [--no-cache]` | extracts the cells' layouts, simulates every reachable state of the cells asked for (default all built cells) at each corner and at tt_025C_1v80, writes their state tables under `build/results/`, prints `<cell>_median_pct`, and writes both libraries of each corner asked for (default tt_025C_1v80) from the state tables of every built cell |
+| `leakwatch verify [--lib FILE] [--cell X] [--jobs N]` | parses every `when` of a written file back into a state, simulates every state again at the file's corner with no cache, and compares power and each `pg_current` with the direct run (check 9.3); prints each miss, the worst comparison, `compared`, `worst_ratio` and `misses` |
+| `leakwatch weighted-mean [--lib FILE] [--probability PIN=P]` | recomputes each cell's `cell_leakage_power` as the weighted sum of its states and compares within 0.1 % (check 9.4); prints each miss, `worst_pct` and `misses` |
 | `leakwatch bench [--corner C] [--cell X] [--jobs N] [--sample N]` | runs every built cell at tt_025C_1v80 and ss_n40C_1v28 with no cache, then a model-load session and a sample of states in fresh processes, then two timed `characterize` runs, and writes `reports/bench.md` |
 | `leakwatch kit-median --limit-pct N` | reads both tt files and every built cell's tt state table, writes the per-cell reports and `reports/kit_median.md`, and prints `<cell>_median_pct` for every characterised cell and `released_over_limit`, the count of released cells of use case 1 over the limit |
 
