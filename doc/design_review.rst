@@ -30,15 +30,21 @@ the section of revision 3 where their fix was first written; revision 4 keeps th
        figures and joins the gate only if the ``M0`` form of its ``when`` makes them agree
        (the architecture, revision 3, §5 and §13).
      - The report *sdlclkp_1: when strings with GCLK or M0* (``reports/sdlclkp_1_when.md``,
-       made by ``sta/icg_when.py`` with OpenSTA 3.1.0 and two signoff runs by hand) measured
+       made by ``sta/icg_when.py`` with OpenSTA 3.1.0, and two signoff runs) measured
        both forms on one instance. OpenSTA reads neither as meant: 8.0 % below the
        project's weighted sum with GCLK and 7.0 % with M0 at GATE duty 0.5 (6.9 % and 4.5 %
        at 0.9). With M0 the state duties sum to 1.25 and a duty set on M0 changes nothing;
        with GCLK, a duty set on GCLK at P(M0) brings OpenSTA onto the project's sum at
        both duties. signoff reads both forms as meant. The writer keeps the GCLK form.
 
-       not yet: the bank, edfxtp_1's Q duty and the ICG line beside it come with the bank
-       (``unbuilt:bank``).
+       ``leakwatch bank``, the ``bank_difference`` row of both signoff runs of ``make test``:
+       the bank of ``sta/bank.v``, mapped by ``sta/bank.ys`` from the characterised tt file,
+       reads 112.707 pW in OpenSTA and in the project's own sum, within 5e-7 %, every
+       instance equal. OpenSTA propagates edfxtp_1's Q at 0.5, the project's equilibrium,
+       and sdfxtp_1's at 0.47; it takes the tied RESET_B of the plain flop at 0.5, so that
+       pin is set to 1 and named. The ICG line beside it: OpenSTA 14.09 pW against 15.14 pW
+       at GATE duty 0.9 (-6.9 %), not gated.
+       ``tests/test_bank.py::test_bank_within_one_percent_and_a_duty_on_one_side_fails``.
    * - R2
      - A 2 ns write step is shorter than the kit's slowest setup and pulse widths at
        ss_n40C_1v28, and writes fail or go metastable at training points.
@@ -188,7 +194,10 @@ the section of revision 3 where their fix was first written; revision 4 keeps th
        ``tests/test_written.py::test_released_holds_the_ring_cells_only`` finds dlxtn_2 in
        the characterised tt file and not in the released one.
 
-       not yet: the bank test comes with the bank (``unbuilt:bank``).
+       ``tests/test_bank.py::test_every_dfflibmap_cell_mapped_from_the_characterised_file``
+       maps dfrtp_4 twice, edfxtp_1 and dlxtn_2 from the characterised file while dlxtn_2
+       is absent from the released one, and the bank's row ``bank_difference`` passes in
+       both signoff runs of ``make test``.
    * - R14
      - An inner node with a 10 s time constant barely moves within a short hold, and the
        slope test alone passes the unsettled state.
@@ -627,12 +636,9 @@ steps.
 
 - **R13, the bank and the kit median.** A cell that misses its kit median leaves the
   released tt file, and a bank mapped from that file could then not meet its 1 % gate.
-  dlxtn_2 misses (34.3 % against 25 % in the report *Kit median at tt_025C_1v80*, made by
-  ``leakwatch kit-median --limit-pct 25``). Not built yet. The two files per corner exist
-  (``tests/test_written.py::test_released_holds_the_ring_cells_only``). The bank's rule
-  stands in its pending row ``unbuilt:bank``. The bank maps from the characterised tt
-  file, which holds each cell that passed the SPICE-side checks, and its 1 % gate covers
-  the whole bank.
+  Every cell of the six misses. Fixed: the bank maps from the characterised tt file
+  (``tests/test_bank.py::test_every_dfflibmap_cell_mapped_from_the_characterised_file``),
+  and its 1 % gate covers the whole bank.
 - **R14, a slow inner node.** A node with a time constant far beyond the hold barely
   moves within it, and the slope test alone would call the state settled. Fixed by the
   seeded op deck, whose confirmed op is the written value since revision 4, with a

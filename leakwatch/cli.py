@@ -6,6 +6,7 @@ import shlex
 import sys
 from pathlib import Path
 
+from . import bank as bankmod
 from . import bench, cache, cellmodel, compare, liberty, measure, probability, results, spice, verify
 from . import kit as kitmod
 from . import states as statesmod
@@ -323,6 +324,68 @@ def weighted_mean_command(args, argv) -> int:
     return 0
 
 
+# ---------------------------------------------------------------- OpenSTA bank
+
+BANK_LIB = f"build/lib/{CHARACTERISED}/{lib_name(REFERENCE)}"
+
+
+def _bank_sums(kit, netlist: Path, duties, cells: dict, lib: Path) -> list:
+    instances = bankmod.read_netlist(netlist)
+    unknown = sorted({f"{i.cell} ({i.name})" for i in instances if i.cell not in cells})
+    if unknown:
+        raise InputError(f"{netlist.name} holds {', '.join(unknown)}, which {lib.name} lacks")
+    shipped = kitmod.read_shipped(kit.lib_path(REFERENCE), sorted({i.cell for i in instances}))
+    models = {c: cellmodel.build(c, shipped.cells[c]) for c in shipped.cells}
+    return [bankmod.instance_sum(i, models[i.cell], cells[i.cell], duties, netlist.name) for i in instances]
+
+
+def _bank_sta(sums: list, duties, netlist: Path, top: str, lib: Path, build: Path, name: str) -> bankmod.StaPower:
+    tcl = build / f"{name}_duties.tcl"
+    tcl.parent.mkdir(parents=True, exist_ok=True)
+    tcl.write_text(bankmod.duties_tcl(duties, bankmod.pin_duties(sums)))
+    env = {"LEAKWATCH_LIB": str(lib.resolve()), "LEAKWATCH_NETLIST": str(netlist.resolve()), "LEAKWATCH_TOP": top,
+           "LEAKWATCH_DUTIES": str(tcl.resolve())}
+    text = bankmod.run_tool(["sta", "-no_init", "-exit", str(spice.ROOT / "sta" / "bank_power.tcl")], build, env,
+                            f"OpenSTA on {netlist.name}", build / f"{name}_sta.txt")
+    return bankmod.read_sta(text, [s.instance.name for s in sums])
+
+
+def bank_command(args, argv) -> int:
+    kit = kitmod.open_kit(args.kit)
+    lib, build = spice.ROOT / BANK_LIB, Path(args.build)
+    if not lib.exists():
+        raise InputError(f"missing Liberty {BANK_LIB}: the bank maps from the characterised tt file")
+    _header, cells = liberty.read_library(lib)
+    duties = bankmod.read_duties(Path(args.duties))
+    icg_duties = bankmod.read_duties(Path(args.icg_duties))
+
+    # map, then both sums with the same duties
+    mapped = spice.ROOT / "build" / "bank" / "bank_mapped.v"
+    bankmod.run_tool(["yosys", "-q", "-s", "sta/bank.ys"], spice.ROOT, {}, "Yosys on sta/bank.ys",
+                     build / "yosys.txt")
+    sums = _bank_sums(kit, mapped, duties, cells, lib)
+    sta = _bank_sta(sums, duties, mapped, "bank", lib, build, "bank")
+    own = sum(s.power for s in sums)
+    icg_netlist = spice.ROOT / "sta" / "icg.v"
+    icg_sums = _bank_sums(kit, icg_netlist, icg_duties, cells, lib)
+    icg = _bank_sta(icg_sums, icg_duties, icg_netlist, "icg", lib, build, "icg")
+    icg_own = sum(s.power for s in icg_sums)
+
+    for pin, opensta, duty in sta.pins:
+        print(f"pin {pin}: OpenSTA's own duty {opensta:g}" + (f", set to {duty:g}" if duty is not None else ", kept"))
+    for s in sums:
+        print(f"instance {s.instance.name} {s.instance.cell}: OpenSTA {sta.instances[s.instance.name] * 1e12:.4f} pW, "
+              f"own {s.power * 1e12:.4f} pW")
+    print(f"icg {icg_sums[0].instance.cell}: OpenSTA {icg.total * 1e12:.4f} pW, own {icg_own * 1e12:.4f} pW, "
+          f"{bankmod.difference_pct(icg.total, icg_own):+.2f} %, not gated: OpenSTA gives GCLK the clock gate's "
+          "duty and takes it as independent of CLK, although GCLK = CLK & M0")
+    print(f"opensta_pW = {sta.total * 1e12:.6g}")
+    print(f"own_pW = {own * 1e12:.6g}")
+    print(f"icg_difference_pct = {abs(bankmod.difference_pct(icg.total, icg_own)):.4g}")
+    print(f"difference_pct = {abs(bankmod.difference_pct(sta.total, own)):.4g}")
+    return 0
+
+
 # ---------------------------------------------------------------- bench
 
 def bench_command(args, argv) -> int:
@@ -396,6 +459,11 @@ def main(argv: list[str] | None = None) -> int:
     wm.add_argument("--lib", default=f"build/lib/{CHARACTERISED}/{lib_name(REFERENCE)}")
     wm.add_argument("--probability", action="append", help="PIN=P, the probability that an input is 1")
     wm.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    bk = sub.add_parser("bank", help="OpenSTA's leakage of the register bank against the project's own sum")
+    bk.add_argument("--duties", default="sta/bank_duties.txt")
+    bk.add_argument("--icg-duties", default="sta/icg_duties.txt")
+    bk.add_argument("--build", default="build/bank")
+    bk.add_argument("--kit", default=kitmod.DEFAULT_KIT)
     be = sub.add_parser("bench", help="states per core-second, model load and the loop against fresh processes")
     be.add_argument("--corner", action="append", help=f"default {' and '.join(bench.BENCH_CORNERS)} (repeatable)")
     be.add_argument("--cell", action="append", help="short cell name (default: every built cell; repeatable)")
@@ -409,6 +477,8 @@ def main(argv: list[str] | None = None) -> int:
             return characterize(args, argv[1:])
         if args.cmd == "bench":
             return bench_command(args, argv[1:])
+        if args.cmd == "bank":
+            return bank_command(args, argv[1:])
         if args.cmd == "verify":
             return verify_command(args, argv[1:])
         if args.cmd == "weighted-mean":

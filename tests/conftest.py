@@ -46,12 +46,13 @@ def lib_listing():
 
 @pytest.fixture(scope="session")
 def tt_run(tmp_path_factory):
-    """`leakwatch characterize` of the built cells at tt_025C_1v80 and tt_100C_1v80: its build
-    folder, both tt_025C_1v80 files and the state tables of each corner."""
+    """`leakwatch characterize` of the built cells at tt_025C_1v80, then of inv_1 alone at
+    tt_100C_1v80: its build folder, both tt_025C_1v80 files and the state tables of each corner.
+    The second run writes no library, because the other cells have no table at 100 C."""
     top = tmp_path_factory.mktemp("tt_run")
-    status = cli.main(["characterize", "--build", str(top / "build"), "--out", str(top / "lib"), "--jobs", "2",
-                       "--corner", "tt_025C_1v80", "--corner", "tt_100C_1v80"])
-    assert status == 0
+    argv = ["characterize", "--build", str(top / "build"), "--out", str(top / "lib"), "--jobs", "2"]
+    assert cli.main(argv) == 0
+    assert cli.main(argv + ["--cell", "inv_1", "--corner", "tt_100C_1v80"]) == 1
     name = cli.lib_name("tt_025C_1v80")
     return {"build": top / "build", "lib": top / "lib", "characterised": top / "lib" / "characterised" / name,
             "released": top / "lib" / "released" / name,

@@ -181,6 +181,11 @@ in the decks or the options was changed towards the kit.
   that is P(GATE|SCE), with `set_power_activity -pins` brings it onto the weighted sum; the
   `M0` form is worse, and a duty set on M0 changes nothing (report *sdlclkp_1: when strings
   with GCLK or M0*, `reports/sdlclkp_1_when.md`).
+- **A design's leakage in OpenSTA.** The register bank of `sta/bank.v` (two dfrtp_4, one
+  with RESET_B tied high, edfxtp_1, dlxtn_2 by `dfflibmap`, and dfbbp_1, sdfxtp_1, inv_1 and
+  nand2_1 by name) reads 112.707 pW in OpenSTA 3.1.0 and in the project's weighted sum
+  (`leakwatch bank`). OpenSTA takes an input tied to a constant at duty 0.5, so such a pin
+  needs `set_power_activity -pins` at 0 or 1, as `sta/bank_power.tcl` does.
 - **Comparing two runs.** Until the watch is built, compare the state tables under
   `build/results/<corner>/<cell>.csv` of the two runs. Each begins with `# key: value`
   lines that say what it was made from (the SHA-256 of the extracted netlist, the options,
@@ -209,6 +214,7 @@ in the decks or the options was changed towards the kit.
 | `leakwatch characterize [--corner C] [--cell X] [--probability PIN=P] [--jobs N] [--no-cache]` | extracts the cells' layouts, simulates every reachable state of the cells asked for (default all built cells) at each corner and at tt_025C_1v80, writes their state tables under `build/results/`, prints `<cell>_median_pct`, and writes both libraries of each corner asked for (default tt_025C_1v80) from the state tables of every built cell |
 | `leakwatch verify [--lib FILE] [--cell X] [--jobs N]` | parses every `when` of a written file back into a state, simulates every state again at the file's corner with no cache, and compares power and each `pg_current` with the direct run (check 9.3); prints each miss, the worst comparison, `compared`, `worst_ratio` and `misses` |
 | `leakwatch weighted-mean [--lib FILE] [--probability PIN=P]` | recomputes each cell's `cell_leakage_power` as the weighted sum of its states and compares within 0.1 % (check 9.4); prints each miss, `worst_pct` and `misses` |
+| `leakwatch bank` | maps `sta/bank.v` with `sta/bank.ys` (Yosys `dfflibmap`) onto the characterised tt file, runs `sta/bank_power.tcl` in OpenSTA with the duties of `sta/bank_duties.txt`, sums the same netlist's states with the same duties, and prints both totals, each instance, every pin whose duty OpenSTA would take otherwise, the sdlclkp_1 line of `sta/icg.v` beside the bank, and `difference_pct` (check 9.5) |
 | `leakwatch bench [--corner C] [--cell X] [--jobs N] [--sample N]` | runs every built cell at tt_025C_1v80 and ss_n40C_1v28 with no cache, then a model-load session and a sample of states in fresh processes, then two timed `characterize` runs, and writes `reports/bench.md` |
 | `leakwatch kit-median --limit-pct N` | reads both tt files and every built cell's tt state table, writes the per-cell reports and `reports/kit_median.md`, and prints `<cell>_median_pct` for every characterised cell and `released_over_limit`, the count of released cells of use case 1 over the limit |
 
@@ -245,5 +251,6 @@ prints one line and exits with status 2, with nothing written half.
 | `signoff/` | `leakwatch.toml`, the locked `leakwatch.limits.toml` (a copy, never edited) and `pending` |
 | `libs/` | the released tt sample (generated, its first line names the command) |
 | `reports/` | kit-median tables and histograms (generated, each names its command) |
+| `sta/` | the register bank (`bank.v`, `bank.ys`, `bank_power.tcl`, `bank_duties.txt`), the clock gate beside it (`icg.v`, `icg_duties.txt`) and the measurement of sdlclkp_1's `when` forms (`icg_when.py`, `icg_when.tcl`) |
 | `doc/design_review.rst` | the project's review table of the design review's findings |
 | `tests/` | pytest; `cases/` holds inputs the project writes itself, recorded runs of its own decks among them (`tests/cases/record_runs.py` writes those); `fixtures/` holds files taken from elsewhere |

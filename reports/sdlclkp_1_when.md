@@ -63,7 +63,7 @@ OpenSTA's messages over all runs:
 
 ## Signoff
 
-Every figure in this report comes from one characterised tt file, which holds all eight cells and was written by `leakwatch characterize --jobs 4` into scratch build and output folders. This section and the next were written by hand from two signoff 1.6c runs, one for each form. Each ran from the root of a scratch copy of the project (its tracked files and `signoff/`), with the form's file placed at both `build/lib/characterised/leakwatch_sky130_fd_sc_hd__tt_025C_1v80.lib` and `build/lib/released/leakwatch_sky130_fd_sc_hd__tt_025C_1v80.lib`, and with the project's venv first on PATH:
+Every figure in this report comes from one characterised tt file, which holds all eight cells and was written by `leakwatch characterize --jobs 4` into scratch build and output folders. This section and the next are not made by the script: they were written from two signoff 1.6c runs, one for each form. Each ran from the root of a scratch copy of the project (its tracked files and `signoff/`), with the form's file placed at both `build/lib/characterised/leakwatch_sky130_fd_sc_hd__tt_025C_1v80.lib` and `build/lib/released/leakwatch_sky130_fd_sc_hd__tt_025C_1v80.lib`, and with the project's venv first on PATH:
 
     signoff run signoff/leakwatch.toml -D set=characterised --only liberty,arcs -v
 
