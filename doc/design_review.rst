@@ -6,10 +6,11 @@ of architecture revision 1* and its later sections *Second reading, and architec
 revision 3*, *Review of revision 3*, *Review of the surrogate change (R26)* and *Review of
 the first landing (revision 4)*. Each row gives the failing case with the review's figures,
 its severity, the fix in the architecture, and the test or run that shows it, or the row on
-``signoff/pending`` that will bring it. The project stands at step 1 of the build order with
-the additions of revision 4 (the architecture, revision 4, §1): dlxtn_2, inv_1 and nand2_1
-are simulated at tt_025C_1v80 on the kit's layout as extracted by Magic. Rows R1 to R32 cite
-the section of revision 3 where their fix was first written; revision 4 keeps those fixes.
+``signoff/pending`` that will bring it. The project stands after step 4 of the build order
+(the architecture, revision 4, §1): all eight cells are simulated at tt_025C_1v80 on the
+kit's layout as extracted by Magic, with the per-block cache, ``leakwatch bench``, checks
+9.3 and 9.4, faults 1 to 3 and the OpenSTA bank. Rows R1 to R32 cite the section of
+revision 3 where their fix was first written; revision 4 keeps those fixes.
 
 .. list-table:: Findings R1 to R32
    :header-rows: 1

@@ -361,6 +361,7 @@ def bank_command(args, argv) -> int:
 
     # map, then both sums with the same duties
     mapped = spice.ROOT / "build" / "bank" / "bank_mapped.v"
+    mapped.parent.mkdir(parents=True, exist_ok=True)
     bankmod.run_tool(["yosys", "-q", "-s", "sta/bank.ys"], spice.ROOT, {}, "Yosys on sta/bank.ys",
                      build / "yosys.txt")
     sums = _bank_sums(kit, mapped, duties, cells, lib)

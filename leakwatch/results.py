@@ -26,10 +26,6 @@ class CellRun:
     measured: dict = field(default_factory=dict)     # state id -> measure.Measured
     failures: dict = field(default_factory=dict)     # state id -> message
 
-    @property
-    def ok(self) -> bool:
-        return not self.failures and len(self.measured) == len(self.reachable)
-
 
 def port_volts(state: states.State, vdd: float) -> dict:
     v = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}

@@ -38,8 +38,10 @@ fails if an accuracy gate (a `:spec:` row) stands on `signoff/pending`, runs
 `signoff lock` and `make test`, and prints each step's wall time and the pending list.
 
 `signoff` judges the written libraries: OpenSTA and Yosys read them, it simulates the logic
-of each cell and three leakage states per cell again, and it runs the project's kit-median
-bench against the locked specification. Only a last line `SIGNOFF PASS` is signed off.
+of each cell and three leakage states per cell again, and it runs the project's benches
+(kit median, verify, weighted mean and the OpenSTA bank) against the specification, and the
+three writer faults of `tests/faults/`, each of which must fail its row. Only a last line
+`SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending` with its
 reason; it is not a sign-off.
 
@@ -246,11 +248,11 @@ prints one line and exits with status 2, with nothing written half.
 
 | path | contents |
 |---|---|
-| `leakwatch/` | kit access, extraction and its check, function model, states, write plans, weights, decks and sessions, measurement, the state table, the Liberty writer and reader, the kit median, the command line |
+| `leakwatch/` | kit access, extraction and its check, function model, states, write plans, weights, decks and sessions, measurement, the state table and the cache, the Liberty writer and reader, the kit median, verify and the weighted mean, the OpenSTA bank, the bench, the command line |
 | `decks/` | the Magic extraction script (`extract.tcl`), ngspice templates (`state_loop.sp`, `state_block.sp`, `op_check.sp`, `op_point.sp`) and the one options line |
 | `signoff/` | `leakwatch.toml`, the locked `leakwatch.limits.toml` (a copy, never edited) and `pending` |
 | `libs/` | the released tt sample (generated, its first line names the command) |
-| `reports/` | kit-median tables and histograms (generated, each names its command) |
+| `reports/` | kit-median tables and histograms, the bench, and the measurement of sdlclkp_1's `when` forms (generated, each names its command) |
 | `sta/` | the register bank (`bank.v`, `bank.ys`, `bank_power.tcl`, `bank_duties.txt`), the clock gate beside it (`icg.v`, `icg_duties.txt`) and the measurement of sdlclkp_1's `when` forms (`icg_when.py`, `icg_when.tcl`) |
 | `doc/design_review.rst` | the project's review table of the design review's findings |
-| `tests/` | pytest; `cases/` holds inputs the project writes itself, recorded runs of its own decks among them (`tests/cases/record_runs.py` writes those); `fixtures/` holds files taken from elsewhere |
+| `tests/` | pytest; `cases/` holds inputs the project writes itself, recorded runs of its own decks among them (`tests/cases/record_runs.py` writes those); `fixtures/` holds files taken from elsewhere; `faults/` holds the deliberate test bugs that signoff plants |
