@@ -52,7 +52,7 @@ def characterize(args, argv) -> int:
     build = Path(args.build)
     options = spice.options_text()
     setups = {s.cell: s for s in spice.setup_cells(kit, [models[c] for c in BUILT_CELLS], build)}
-    now = {c: results.stamp(setups[c], options) for c in BUILT_CELLS}
+    now = {c: results.stamp(setups[c], options, probs if c in cells else None) for c in BUILT_CELLS}
     ref = kitmod.parse_corner(REFERENCE)
     need = list(dict.fromkeys([ref] + corners))
     pool = spice.Pool(build, workers=args.jobs)
@@ -61,7 +61,7 @@ def characterize(args, argv) -> int:
     for c in need:
         for cell in cells:
             results.write_table(runs[(cell, c.name)], table_path(build, c.name, cell), setups[cell].subckt.labels(),
-                                results.stamp(setups[cell], options, probs))
+                                now[cell])
 
     # Each library file is written from the state tables of every cell of the configuration,
     # and only where each is present and current.

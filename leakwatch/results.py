@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import csv
+import dataclasses
 import hashlib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -62,8 +63,8 @@ def run_round(pool: spice.Pool, setups: list[spice.CellSetup], todo: dict, hold:
         for setup, b in blocks:
             # The key holds the files' contents, not where they lie, so a copy of the build
             # folder elsewhere (signoff's fault runs) finds its entries.
-            deck = spice.loop_deck(setup, b.corner.process, [b], options)
-            deck = deck.replace(str(setup.netlist), setup.netlist.name).replace(str(setup.models), setup.models.name)
+            named = dataclasses.replace(setup, netlist=Path(setup.netlist.name), models=Path(setup.models.name))
+            deck = spice.loop_deck(named, b.corner.process, [b], options)
             keys[(setup.cell, b.tag)] = cache.block_key(deck, setup.netlist, setup.spinit, models[setup.models],
                                                         options, digest)
             found = store.get(keys[(setup.cell, b.tag)])
