@@ -55,8 +55,13 @@ revision 3 where their fix was first written; revision 4 keeps those fixes.
      - The step and ramp are built and tested by
        ``tests/test_sequences.py::test_steps_and_ramp_are_the_architecture_figures``.
 
-       not yet: the run of every state of sdfxtp_1 and dfrtp_4 at ss_n40C_1v28 comes with
-       the corner (``unbuilt:corner:ss_n40C_1v28``).
+       At ss_n40C_1v28 the report *leakwatch bench* wrote every state of edfxtp_1,
+       dlxtn_2, sdlclkp_1 and dfrtp_4. In ``leakwatch characterize --corner ss_n40C_1v28
+       --cell dfbbp_1 --cell sdfxtp_1`` every state of those two reached its target, and 4
+       dfbbp_1 states and 3 sdfxtp_1 states then failed the KCL check
+       (``unbuilt:corner:ss_n40C_1v28``).
+
+       not yet: that corner's files come with the corner.
    * - R3
      - sdfxtp_1 and edfxtp_1 power up with Q chosen by the initial operating point, and a
        planner that starts from Q=0 plans no capturing edge for 12 states.
@@ -162,11 +167,12 @@ revision 3 where their fix was first written; revision 4 keeps those fixes.
        rest on the largest cells, and sessions hold at most 120 states (the architecture,
        revision 3, §7.1 and §16).
      - The report *leakwatch bench* (``reports/bench.md``, made by ``leakwatch bench --jobs
-       2`` on two cores) measures dlxtn_2, dfrtp_4, inv_1 and nand2_1 at tt_025C_1v80 and
-       ss_n40C_1v28. A looped dfrtp_4 state costs 0.60 s of one core at tt and 0.76 s at
-       ss, its one model load included, and a fresh ngspice process per state 7.5 s and
-       6.0 s. With the ops, dfrtp_4 runs 0.67 states per core-second at tt and 0.074 at
-       ss, where most of its ops fall back and run again alone (R44).
+       2`` on two cores) measures the eight built cells at tt_025C_1v80 and ss_n40C_1v28.
+       A looped dfrtp_4 state costs 0.50 s of one core at tt and 0.58 s at ss, its one
+       model load included, and a fresh ngspice process per state 5.9 s and 9.3 s. With
+       the ops, dfrtp_4 runs 0.84 states per core-second at tt and 0.086 at ss, where most
+       of its ops fall back and run again alone (R44); the slowest cell is dfbbp_1, 10.2 s
+       a state at tt and 13.5 s at ss, whose ops fall back at tt too.
    * - R11
      - Check 9.2 pays a model load at each of 520 points, about 28 min on 2 cores.
      - wasted budget
@@ -323,9 +329,9 @@ revision 3 where their fix was first written; revision 4 keeps those fixes.
      - The hold starts at 10 s and can grow once to 100 s, the most that the 100 ps ramps
        allow. One op deck per (cell, section) loops over the section's corners, 40 loads
        for the grid (the architecture, revision 3, §7.2 and §16).
-     - Met for the four built cells. In the report *leakwatch bench* (``leakwatch bench
-       --jobs 2``) no state of dlxtn_2, dfrtp_4, inv_1 or nand2_1 needed the 100 s hold at
-       tt_025C_1v80 or at ss_n40C_1v28, and the op deck of each cell and corner loads the
+     - Met for the eight built cells. In the report *leakwatch bench* (``leakwatch bench
+       --jobs 2``) no state of any of them needed the 100 s hold at tt_025C_1v80 or at
+       ss_n40C_1v28, and the op deck of each cell and corner loads the
        models once for all its states
        (``tests/test_dfrtp_4.py::test_r24_one_op_session_solves_every_state``). The holds
        are ``measure.HOLDS``, asserted in
@@ -395,8 +401,17 @@ revision 3 where their fix was first written; revision 4 keeps those fixes.
      - wasted budget
      - The budget is corrected to about 77 min of one core (the architecture, revision 3,
        §16).
-     - not yet: the figures for -40 C writes come with ``leakwatch bench``
-       (``unbuilt:bench``) and the training grid (``unbuilt:training_grid``).
+     - The report *leakwatch bench* (``leakwatch bench --jobs 2``) measures the -40 C
+       writes at ss_n40C_1v28: a looped state of the six sequential cells costs 0.40 to
+       0.98 s of one core there, its model load included (0.38 to 1.2 s at tt), but with
+       the ops 7.9 to 13.5 s (1.0 to 10.2 s at tt), since most cold ops of the flops
+       fall back and run again alone (R44). In ``leakwatch characterize --corner
+       ss_n40C_1v28 --cell dfbbp_1 --cell sdfxtp_1`` the ops of all 16 written dfbbp_1
+       states and of 26 of the 29 written sdfxtp_1 states fell back, and those states
+       were written from their settled transients.
+
+       not yet: the budget over the grid, recounted with these figures, comes with the
+       training grid (``unbuilt:training_grid``).
    * - R32
      - gmin 1e-15 S adds 1.5 % to inv_1 ``!A`` at 25 C and 17 % at -40 C, beyond the
        design's own 0.1 % bound.
@@ -632,8 +647,8 @@ Cases from the second reading of the plan
 -----------------------------------------
 
 The section *Second reading, and architecture revision 3* of the design review found five
-cases in revision 2, R13 to R17. Two are fixed and three wait for parts of later build
-steps.
+cases in revision 2, R13 to R17. Three are fixed, and two are met by ``leakwatch verify``
+while their other checks wait for parts of later build steps.
 
 - **R13, the bank and the kit median.** A cell that misses its kit median leaves the
   released tt file, and a bank mapped from that file could then not meet its 1 % gate.
@@ -647,15 +662,18 @@ steps.
   (``tests/test_measure.py::test_r14_transient_stopped_short_writes_the_op_it_approaches``
   and ``tests/test_measure.py::test_r14_transient_stopped_short_that_stalls_fails``).
 - **R15, tenths of a pW at cold corners.** The 1 pW part of the bound passes any value of
-  a state that draws tenths of a pW. Not built yet. The rule is that checks 9.2, 9.3 and
-  9.6 also hold values below 20 pW within 10 %, with points below 0 C, and it stands in
-  the rows ``unbuilt:verify``, ``unbuilt:loop_vs_single`` and ``unbuilt:heldout``.
+  a state that draws tenths of a pW. The rule is that checks 9.2, 9.3 and 9.6 also hold
+  values below 20 pW within 10 %, with points below 0 C. Check 9.3 holds it
+  (``tests/test_verify.py::test_power_below_twenty_picowatts_just_past_ten_percent``);
+  checks 9.2 and 9.6, with their cold points, stand in the rows ``unbuilt:loop_vs_single``
+  and ``unbuilt:heldout``.
 - **R16, a miss at tt shipped at other corners.** A cell left out at tt would still be
   written at corners with no kit median. Fixed, as the release rule of the writer
   (``tests/test_written.py::test_cell_missing_at_tt_leaves_every_released_file`` and
   ``tests/test_written.py::test_cell_within_the_limit_is_released_everywhere``).
 - **R17, swapped pg pins.** A swap of VPWR and VPB in ``leakage_current`` leaves
-  ``leakage_power`` as it was, and the surrogate had no source for VNB and VGND. Not built
-  yet. The rule is that verify and gate 9.6 compare each ``pg_current`` with sign and unit,
-  and that the surrogate fits all four pg pins and closes Kirchhoff's law. It stands in the
-  rows ``unbuilt:verify``, ``unbuilt:surrogate`` and ``unbuilt:heldout``.
+  ``leakage_power`` as it was, and the surrogate had no source for VNB and VGND. The rule
+  is that verify and gate 9.6 compare each ``pg_current`` with sign and unit, and that the
+  surrogate fits all four pg pins and closes Kirchhoff's law. Verify holds it
+  (``tests/test_verify.py::test_swapped_vpwr_and_vpb_fail_with_the_same_power``); the
+  surrogate and gate 9.6 stand in the rows ``unbuilt:surrogate`` and ``unbuilt:heldout``.

@@ -232,12 +232,17 @@ status is 1. Each transient stops at 20,000 time points (about 100 to 170 for a 
 the built cells at tt), which fails that state by name.
 
 The report *leakwatch bench* (`reports/bench.md`, made by `leakwatch bench --jobs 2` under
-`taskset -c 0,1`) gives the speed. `leakwatch characterize` of the four built cells at
-tt_025C_1v80 took 40.5 s of wall time on two cores into an empty build folder and 3.5 s
-again with its cache full. A looped dfrtp_4 state costs 0.60 s of one core at tt, its share
-of the model load included, against 7.5 s for a fresh ngspice process per state. The
-ngspice processes peaked at 255 MiB and a worker's Python process at 61 MiB. The whole
-bench took 8 min 30 s of wall time and peaked at 255 MiB (`/usr/bin/time -v`).
+`taskset -c 2,3`, beside another `leakwatch characterize` on two other cores for its first
+minutes) gives the speed of the eight built cells. `leakwatch characterize` of the eight
+cells at tt_025C_1v80 took 148.3 s of wall time on two cores into an empty build folder
+and 3.9 s again with its cache full; dfbbp_1 takes most of it, since its shared op decks
+fall back and each state's op runs again alone. A looped dfrtp_4 state costs 0.50 s of one
+core at tt, its share of the model load included, against 5.9 s for a fresh ngspice
+process per state. No state needed the 100 s hold at tt_025C_1v80 or ss_n40C_1v28. At
+ss_n40C_1v28, which is not characterised yet, 4 of the 20 dfbbp_1 states, 3 of the 32
+sdfxtp_1 states, inv_1 `!A` and three nand2_1 states failed (the row `unbuilt:gmin_study`).
+The ngspice processes peaked at 397 MiB (dfbbp_1) and a worker's Python process at
+64 MiB. The whole bench took 26 min 42 s of wall time (`/usr/bin/time -v`).
 
 Bad input (an unknown cell or kit, a missing file, a garbled `when`, a corner name that
 does not parse or lies outside the box, a count or limit that is not positive, a written
