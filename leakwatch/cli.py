@@ -22,8 +22,26 @@ def lib_name(corner: str) -> str:
     return f"leakwatch_sky130_fd_sc_hd__{corner}.lib"
 
 
+CHARACTERISED_TT = f"build/lib/{CHARACTERISED}/{lib_name(REFERENCE)}"   # the bank maps from it
+
+
 def command_line(name: str, argv) -> str:
     return "leakwatch " + " ".join(shlex.quote(a) for a in [name] + list(argv))
+
+
+def built_cells(asked: list[str] | None) -> list[str]:
+    """The cells asked for, each a built one; every built cell if none is asked for."""
+    cells = list(dict.fromkeys(asked or BUILT_CELLS))
+    for c in cells:
+        if c not in BUILT_CELLS:
+            raise InputError(f"unknown cell {c!r}: the cells built are {', '.join(BUILT_CELLS)}")
+    return cells
+
+
+def cell_models(kit, cells) -> dict[str, cellmodel.CellModel]:
+    """Each cell's function model, from the groups of the kit's tt file read once."""
+    shipped = kitmod.read_shipped(kit.lib_path(REFERENCE), list(cells))
+    return {c: cellmodel.build(c, shipped.cells[c]) for c in cells}
 
 
 # ---------------------------------------------------------------- characterize
@@ -33,10 +51,7 @@ def characterize(args, argv) -> int:
     shipped_corners, skipped = kitmod.list_corners(kit)
     corners = list(dict.fromkeys(kitmod.check_corner(kitmod.parse_corner(c), shipped_corners)
                                  for c in (args.corner or [REFERENCE])))
-    cells = list(dict.fromkeys(args.cell or BUILT_CELLS))
-    for c in cells:
-        if c not in BUILT_CELLS:
-            raise InputError(f"unknown cell {c!r}: the cells built are {', '.join(BUILT_CELLS)}")
+    cells = built_cells(args.cell)
     probs = probability.parse_probabilities(args.probability)
     limit = args.limit_pct if args.limit_pct is not None else compare.locked_limit_pct()
     print(f"kit: {len(shipped_corners)} shipped corners; skipped, not a corner name: {', '.join(skipped) or 'none'}")
@@ -263,10 +278,10 @@ def _written_file(kit, path: Path, wanted: list[str] | None):
     unknown = [c for c in cells if c not in BUILT_CELLS]
     if unknown:
         raise InputError(f"{path.name} holds {', '.join(unknown)}, which is not a built cell")
-    shipped = kitmod.read_shipped(kit.lib_path(REFERENCE), list(cells))
+    models = cell_models(kit, cells)
     read = {}
     for cell, rc in cells.items():
-        model = cellmodel.build(cell, shipped.cells[cell])
+        model = models[cell]
         reachable = statesmod.enumerate_states(model)[0]
         read[cell] = (model, reachable, *verify.written_states(model, reachable, rc, path.name), rc)
     return corner, read
@@ -326,16 +341,12 @@ def weighted_mean_command(args, argv) -> int:
 
 # ---------------------------------------------------------------- OpenSTA bank
 
-BANK_LIB = f"build/lib/{CHARACTERISED}/{lib_name(REFERENCE)}"
-
-
 def _bank_sums(kit, netlist: Path, duties, cells: dict, lib: Path) -> list:
     instances = bankmod.read_netlist(netlist)
     unknown = sorted({f"{i.cell} ({i.name})" for i in instances if i.cell not in cells})
     if unknown:
         raise InputError(f"{netlist.name} holds {', '.join(unknown)}, which {lib.name} lacks")
-    shipped = kitmod.read_shipped(kit.lib_path(REFERENCE), sorted({i.cell for i in instances}))
-    models = {c: cellmodel.build(c, shipped.cells[c]) for c in shipped.cells}
+    models = cell_models(kit, sorted({i.cell for i in instances}))
     return [bankmod.instance_sum(i, models[i.cell], cells[i.cell], duties, netlist.name) for i in instances]
 
 
@@ -352,9 +363,9 @@ def _bank_sta(sums: list, duties, netlist: Path, top: str, lib: Path, build: Pat
 
 def bank_command(args, argv) -> int:
     kit = kitmod.open_kit(args.kit)
-    lib, build = spice.ROOT / BANK_LIB, Path(args.build)
+    lib, build = spice.ROOT / CHARACTERISED_TT, Path(args.build)
     if not lib.exists():
-        raise InputError(f"missing Liberty {BANK_LIB}: the bank maps from the characterised tt file")
+        raise InputError(f"missing Liberty {CHARACTERISED_TT}: the bank maps from the characterised tt file")
     _header, cells = liberty.read_library(lib)
     duties = bankmod.read_duties(Path(args.duties))
     icg_duties = bankmod.read_duties(Path(args.icg_duties))
@@ -394,12 +405,8 @@ def bench_command(args, argv) -> int:
     shipped_corners, _skipped = kitmod.list_corners(kit)
     corners = list(dict.fromkeys(kitmod.check_corner(kitmod.parse_corner(c), shipped_corners)
                                  for c in (args.corner or bench.BENCH_CORNERS)))
-    cells = list(dict.fromkeys(args.cell or BUILT_CELLS))
-    for c in cells:
-        if c not in BUILT_CELLS:
-            raise InputError(f"unknown cell {c!r}: the cells built are {', '.join(BUILT_CELLS)}")
-    shipped = kitmod.read_shipped(kit.lib_path(REFERENCE), cells)
-    models = [cellmodel.build(c, shipped.cells[c]) for c in cells]
+    cells = built_cells(args.cell)
+    models = list(cell_models(kit, cells).values())
     workers = args.jobs or len(os.sched_getaffinity(0))
     figures = bench.bench(kit, lambda build: {s.cell: s for s in spice.setup_cells(kit, models, build)}, cells,
                           corners, workers, args.sample, Path(args.report), command_line("bench", argv))
@@ -445,19 +452,19 @@ def main(argv: list[str] | None = None) -> int:
     ch.add_argument("--out", default="build/lib")
     km = sub.add_parser("kit-median", help="kit median of the characterised and the released tt file")
     km.add_argument("--limit-pct", type=_positive(float), required=True)
-    km.add_argument("--characterised", default=f"build/lib/{CHARACTERISED}/{lib_name(REFERENCE)}")
+    km.add_argument("--characterised", default=CHARACTERISED_TT)
     km.add_argument("--released", default=f"build/lib/{RELEASED}/{lib_name(REFERENCE)}")
     km.add_argument("--results", default=f"build/results/{REFERENCE}", help="the state tables, one a cell")
     km.add_argument("--reports", default="reports")
     km.add_argument("--kit", default=kitmod.DEFAULT_KIT)
     ve = sub.add_parser("verify", help="simulate every state of a written file again and compare")
-    ve.add_argument("--lib", default=f"build/lib/{CHARACTERISED}/{lib_name(REFERENCE)}")
+    ve.add_argument("--lib", default=CHARACTERISED_TT)
     ve.add_argument("--cell", action="append", help="a cell the file must hold (repeatable)")
     ve.add_argument("--jobs", type=_positive(int), default=None, help="workers (default: one a core)")
     ve.add_argument("--build", default="build/verify")
     ve.add_argument("--kit", default=kitmod.DEFAULT_KIT)
     wm = sub.add_parser("weighted-mean", help="cell_leakage_power against the weighted sum of the file's states")
-    wm.add_argument("--lib", default=f"build/lib/{CHARACTERISED}/{lib_name(REFERENCE)}")
+    wm.add_argument("--lib", default=CHARACTERISED_TT)
     wm.add_argument("--probability", action="append", help="PIN=P, the probability that an input is 1")
     wm.add_argument("--kit", default=kitmod.DEFAULT_KIT)
     bk = sub.add_parser("bank", help="OpenSTA's leakage of the register bank against the project's own sum")

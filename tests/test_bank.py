@@ -34,7 +34,7 @@ def written(tt_run):
 def mapped(tt_run, tmp_path_factory):
     """sta/bank.v mapped by sta/bank.ys onto the written characterised tt file."""
     folder = tmp_path_factory.mktemp("bank")
-    script = (ROOT / "sta" / "bank.ys").read_text().replace(cli.BANK_LIB, str(tt_run["characterised"])) \
+    script = (ROOT / "sta" / "bank.ys").read_text().replace(cli.CHARACTERISED_TT, str(tt_run["characterised"])) \
         .replace("build/bank/bank_mapped.v", str(folder / "bank_mapped.v"))
     (folder / "bank.ys").write_text(script)
     subprocess.run(["yosys", "-q", "-s", str(folder / "bank.ys")], cwd=ROOT, check=True, capture_output=True)
@@ -112,7 +112,7 @@ def test_input_on_a_net_without_a_duty_fails_by_name(sky130, written, tmp_path):
 
 
 def test_missing_liberty_fails_by_name(monkeypatch, capsys):
-    monkeypatch.setattr(cli, "BANK_LIB", "build/lib/characterised/nothing_here.lib")
+    monkeypatch.setattr(cli, "CHARACTERISED_TT", "build/lib/characterised/nothing_here.lib")
     assert cli.main(["bank"]) == 2
     assert "nothing_here.lib" in capsys.readouterr().err
 
