@@ -15,9 +15,11 @@ $(VENV)/installed: pyproject.toml | $(BIN)/python
 	$(BIN)/python -m pip install --quiet -e '.[test]'
 	touch $@
 
-# Both tt libraries of the cells built so far: build/lib/characterised/ and build/lib/released/
+# Both tt libraries of the cells built so far: build/lib/characterised/ and build/lib/released/.
+# JOBS=N sets the workers; the default is one a core.
+JOBS ?=
 characterize: venv
-	$(BIN)/leakwatch characterize
+	$(BIN)/leakwatch characterize $(if $(JOBS),--jobs $(JOBS))
 
 # The tests, the libraries, and signoff on each of the two variants
 test: venv

@@ -1,16 +1,28 @@
 Review table of the design review
 =================================
 
-The tables below are the project's own record of the findings R1 to R47 of *Design review
+The tables below are the project's own record of the findings R1 to R67 of *Design review
 of architecture revision 1* and its later sections *Second reading, and architecture
-revision 3*, *Review of revision 3*, *Review of the surrogate change (R26)* and *Review of
-the first landing (revision 4)*. Each row gives the failing case with the review's figures,
-its severity, the fix in the architecture, and the test or run that shows it, or the row on
-``signoff/pending`` that will bring it. The project stands after step 4 of the build order
-(the architecture, revision 4, §1): all eight cells are simulated at tt_025C_1v80 on the
-kit's layout as extracted by Magic, with the per-block cache, ``leakwatch bench``, checks
-9.3 and 9.4, faults 1 to 3 and the OpenSTA bank. Rows R1 to R32 cite the section of
-revision 3 where their fix was first written; revision 4 keeps those fixes.
+revision 3*, *Review of revision 3*, *Review of the surrogate change (R26)*, *Review of
+the first landing (revision 4)* and *Review of steps 1 to 4 (revision 5)*, the last with
+its two further tables, from one reader of revision 5 as first written (R62 to R66) and from
+the corner probe made after that review (R67). Each row gives the failing case with the
+review's figures, its severity, the fix in the architecture, and the test or run that shows
+it, or the row on ``signoff/pending`` that will bring it.
+
+The project stands in step 5 of the build order (*everystate_leakwatch — architecture*,
+revision 5, §1), with the repairs of R49 to R58 made and the corners not yet begun. All eight
+cells are simulated at tt_025C_1v80 on the kit's layout as extracted by Magic, with the
+per-block cache, ``leakwatch bench``, checks 9.3 and 9.4, faults 1 to 3 and the OpenSTA
+bank. R48, R56, R60 and R62 to R66 come with the next issue, *Every shipped corner in CI:
+one section of the model library, an op deck per state, one session per cell and section,
+the options study*, called the corners issue below.
+
+Each row cites the architecture revision where its fix was written: revision 3 for R1 to
+R32, revision 4 for R33 to R47 and revision 5 for R48 to R67. Where a later finding changes an
+earlier fix, the earlier row describes the code as it stands. Revision 5 gives each state an
+op deck of its own (R56) in place of the shared op decks of R14, R24, R34 and R44, and widens
+R39's box of direct runs to 125 C (R65), both with the corners issue.
 
 .. list-table:: Findings R1 to R32
    :header-rows: 1
@@ -148,8 +160,11 @@ revision 3 where their fix was first written; revision 4 keeps those fixes.
        ``tests/test_cache.py::test_session_that_keeps_dying_fails_by_name_and_caches_nothing``
        (three deaths, then a failure that names cell, section and the first unfinished
        state), ``tests/test_cache.py::test_error_line_of_a_state_is_cached_as_its_failure``,
-       ``tests/test_cache.py::test_changed_threshold_runs_again`` and
-       ``tests/test_cache.py::test_garbled_entry_fails_by_name``.
+       ``tests/test_cache.py::test_changed_threshold_runs_again``. Since R55 an entry that
+       does not parse is a miss that runs again, not a failure
+       (``tests/test_cache.py::test_unreadable_entry_is_a_miss_that_runs_again_and_is_replaced``),
+       and since R52 a run killed from outside keeps the entries of every op deck that had
+       ended (``tests/test_killed_run.py``).
    * - R9
      - The watch sample costs about 15 min on 2 cores and runs four times per CI run.
      - wasted budget
@@ -187,9 +202,11 @@ revision 3 where their fix was first written; revision 4 keeps those fixes.
        (the architecture, revision 3, §7.5).
      - ``tests/test_cache.py::test_one_more_corner_runs_only_that_corners_states`` and
        ``tests/test_cache.py::test_second_run_reads_every_block_and_runs_nothing``. The op
-       deck runs per cell and corner, each instance seeded from its own block's
-       transient, so an entry holds only what its own block made; the op deck of a
-       section's corners in one session stays for the training grid's sweep.
+       deck runs per cell and corner with up to 16 instances, each seeded from its own
+       block's transient. An op solved beside other instances differs by up to 1.4e-4 from
+       the same op solved alone (R56), so an entry's op still depends on what the cache
+       held. The op deck per state, looping over its section's corners, comes with
+       the corners issue.
    * - R13
      - dlxtn_2 misses its kit median and leaves the tt file that the bank maps from, and
        the bank's gate then fails although the characterisation is correct.
@@ -610,6 +627,335 @@ revision 3 where their fix was first written; revision 4 keeps those fixes.
 
        not yet: the choice of ``itl1`` across corners comes with the gmin study
        (``unbuilt:gmin_study``).
+
+.. list-table:: Findings R48 to R67, from the review of steps 1 to 4
+   :header-rows: 1
+   :widths: 5 26 10 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R48
+     - For ``.lib ... tt`` ngspice reads the includes of all 19 sections of
+       ``sky130.lib.spice``, 54.7 MB and 5.95 s of one core a load, against 0.22 s for the
+       tt section alone. Loads are 79 % of a tt run's ngspice time and 68 % of a cold
+       corner's, and a cold corner of the eight cells takes about 10 minutes of 2 cores, so
+       the 16 corners cannot run in CI.
+     - wasted budget
+     - Decks load a copy of the asked section with absolute includes from ``build/models/``,
+       each state has an op deck of its own, and op decks do no gmin or source stepping (the
+       architecture, revision 5, §3, §7.2 and §16).
+     - not yet: comes with the corners issue (the ``unbuilt:corner:`` rows). The review asks
+       for a test of one state per cell against a deck that loads the kit's whole file,
+       equal at every printed digit, and for ``leakwatch bench`` against the tt and
+       cold-corner budgets.
+   * - R49
+     - A state table's stamp held the netlist, the options and the measurement code, but not
+       the model files, the spinit or ``ngspice -v``. In a copy of the kit with one vth
+       parameter changed, ``characterize --cell inv_1`` simulated inv_1 again (the cache key
+       does hash the models) and wrote a library of eight cells, seven of them from the old
+       models, with exit 0 and no note.
+     - wrong figure shipped
+     - The stamp of each state table, the rule that a table is current
+       (``results.CURRENT_KEYS``) and the library header carry ``models_sha256``,
+       ``spinit_sha256`` and ``ngspice_sha256``. The first hashes
+       ``libs.tech/combined/sky130.lib.spice`` and every file it includes by content, not by
+       path, and the last hashes the output of ``ngspice -v`` (the architecture, revision 5,
+       §7.5).
+     - ``tests/test_written.py::test_model_spinit_or_ngspice_change_makes_the_other_tables_stale``
+       runs four cases on a copy of the kit whose ``libs.tech/combined`` is copied and the
+       rest linked. Unchanged, every table is current and the run exits 0. The three changed
+       cases are one parameter of ``continuous/parameters_fet_tt.spice`` (``sw_vth0`` of
+       nfet_01v8 from 0.0 to 0.01), one more line in the spinit, and another ``ngspice -v``.
+       In each, ``characterize --cell inv_1`` names the tables of the seven other cells
+       stale with that key, leaves the library as it was and exits 1. The test replaces the
+       simulation by made-up values (the ``fake_characterize`` fixture), so it exercises the
+       stamp rule and not the models.
+   * - R50
+     - A written file could hold two ``when`` groups that cover one state. With nand2_1's
+       ``B&A`` at 0.5 nW placed before ``A&B``, verify compared 30 values with no miss and
+       the weighted mean passed, since the last group won, while OpenSTA 3.1.0 summed both
+       and read 126.1 pW for one instance against 1.448 pW.
+     - wrong figure shipped
+     - ``states.by_state``, through which verify, the weighted mean, ``kit-median`` and the
+       bank read a written file, fails by name when a second ``when`` covers a state already
+       covered, and when a reachable state has none (the architecture, revision 5, §9).
+     - ``tests/test_verify.py::test_two_whens_of_one_state_fail_every_reader`` places a
+       ``B&A`` group of each kind (``leakage_power`` and ``leakage_current``) before
+       nand2_1's ``A&B`` in the characterised file. verify, ``weighted-mean`` and
+       ``kit-median`` each exit 2 with a message that names the file, the cell and both
+       ``when`` strings, and write nothing.
+       ``tests/test_verify.py::test_two_whens_of_one_state_fail_the_bank`` sums a
+       one-instance nand2_1 netlist against the same file, which fails naming both ``when``
+       strings. A reachable state with no group has no test of its own.
+   * - R51
+     - Three mutations survived the suite: the 20 pW cut of the 10 % rule moved to 10 pW
+       (dlxtn_2 ``!D&!GATE_N``'s VPWR bound grows from 19.5 fA to 0.556 pA), the kit-median
+       count read from the characterised file instead of the released one (the R18 test
+       scales dlxtn_2, already over the limit in both), and the gmin bound without its
+       source-junction term (the test device's source sat at its bulk).
+     - wrong figure shipped
+     - Tests only.
+     - ``tests/test_verify.py::test_pin_of_a_fifteen_picowatt_state_just_past_ten_percent``
+       holds VPWR (1 pA) of a 15 pW state, whose floor lies below a tenth of the bound, to
+       10 %: written 0.99 times the bound away it passes and 1.01 times it fails, in both
+       directions. A cut at 10 pW would allow 1 pW / VDD.
+
+       ``tests/test_written.py::test_kit_median_counts_from_the_released_file_alone`` copies
+       dlxtn_2 into the released file with every state at 1.1 times the kit's value.
+       ``released_over_limit`` is 0, while the untouched characterised file prints dlxtn_2
+       above 25 %. It stands beside
+       ``tests/test_written.py::test_kit_median_counts_a_released_cell_a_thousand_times_too_high``.
+
+       ``tests/test_measure.py::test_gmin_bound_counts_both_junctions`` takes a pfet with its
+       drain at 1.7 V, its source on an inner node at 0.4 V and its bulk at 1.8 V. The bound
+       at gmin 1e-18 S is 1.5e-18 A with drain and source either way round, where the drain
+       junction alone gives 0.1e-18 A.
+
+       MUTATION RUNS: to be filled
+   * - R52
+     - SIGKILL on ``characterize`` after 36 of 104 states kept no cache entry, because
+       entries were written after every loop and op of the run. The rerun took the full
+       157 s, and the two pool workers went on starting ngspice for 40 s and then hung on a
+       pipe. SIGTERM left them too.
+     - wrong figure shipped
+     - Each cache entry is put as soon as its block's op deck has ended
+       (``results.run_round``, ``_simulate`` and ``_op_runs``, called back by
+       ``spice.Pool.run``). A block that printed no ``STATE`` line is put once the round's
+       loop sessions have ended, and an instance voided by a fallback when its deck of its
+       own ends. The
+       pool's workers and each ngspice process ask the kernel to kill them when their parent
+       ends (``prctl`` with ``PR_SET_PDEATHSIG`` in ``spice.die_with_parent``) (the
+       architecture, revision 5, §7.5).
+     - ``tests/test_killed_run.py::test_killed_run_keeps_the_first_cells_entries_and_leaves_no_process``,
+       for SIGKILL and SIGTERM. A run of inv_1 and nand2_1 with one worker, started in a
+       process group of its own, is killed once inv_1's two entries exist while an ngspice
+       of the run is alive. inv_1's two entries are kept, nand2_1 has fewer than four, and
+       no live process of the group is left (polled 100 times, 0.1 s apart). After SIGKILL
+       the rerun simulates only the nand2_1 states that had no entry, and exits 1 because
+       the six other cells have no table.
+   * - R53
+     - ``verify`` and ``weighted-mean`` printed ``misses = 1`` and exited 0, so a script
+       that reads the status took a corrupted file as good.
+     - wrong figure shipped
+     - Both commands exit 1 on a miss and 2 when they cannot run (the architecture,
+       revision 5, §9).
+     - Exit 1 on a miss:
+       ``tests/test_verify.py::test_weighted_mean_catches_a_cell_just_past`` (dfrtp_4's
+       ``cell_leakage_power`` at 1.00099 times its value exits 0, at 1.00101 times exits 1
+       and names dfrtp_4), ``tests/test_verify.py::test_verify_catches_an_inverted_pin``
+       (nand2_1's ``A&B`` and ``!A&B`` swapped, at least four misses) and the file without
+       its probability line of R54.
+
+       Exit 2 on a file that cannot be read:
+       ``tests/test_verify.py::test_garbled_written_file_fails_by_name`` (a garbled ``when``
+       and a missing ``pg_current``, for both commands), the doubled ``when`` of R50 and
+       ``tests/test_written.py::test_garbled_probability_line_fails_the_weighted_mean``.
+
+       Faults 1 to 3 in both signoff variants with the new status: SIGNOFF RUN: to be filled
+   * - R54
+     - ``characterize --probability A=0 --cell inv_1`` wrote a file that failed the
+       weighted-mean check, and ``weighted-mean --probability A=0`` then failed nand2_1
+       (1202 %), because a bare pin applied to every cell.
+     - wrong figure shipped
+     - ``--probability CELL:PIN=P`` sets one cell's input, a bare ``PIN=P`` sets it for
+       every cell of the run that has the pin, and the cell form wins
+       (``probability.cell_probabilities``). The header records a line ``input
+       probabilities of <cell>: ...`` for each cell given one, and ``weighted-mean`` reads
+       them from the file it checks. It has no ``--probability`` any more (the
+       architecture, revision 5, §8.1).
+     - ``tests/test_written.py::test_weighted_mean_reads_each_cells_probabilities_from_the_file``
+       writes ``inv_1:A=0.2`` while nand2_1 keeps 0.5 on both inputs. Each
+       ``cell_leakage_power`` follows its own cell's weights and the file passes, and the
+       same file without the line fails with exit 1 naming inv_1.
+       ``tests/test_written.py::test_a_bare_probability_reaches_every_cell_with_the_pin``
+       gives ``A=0.2`` with ``nand2_1:B=0.9`` and finds A=0.2 recorded for inv_1 and A=0.2,
+       B=0.9 for nand2_1.
+       ``tests/test_written.py::test_garbled_probability_line_fails_the_weighted_mean``
+       writes five bad lines (a probability of 1.2, no ``=``, no colon, a pin the cell lacks,
+       a cell the file lacks), each failing with exit 2 and one line naming the file. No
+       test gives one pin in both forms.
+   * - R55
+     - One truncated cache entry stopped every later run with exit 2, and ``--no-cache``
+       did not overwrite it.
+     - wasted budget
+     - An entry that does not parse is a miss. A note on stderr names it, the block runs
+       again and its entry is replaced. ``--no-cache`` (``cache.Cache(read=False)``) reads
+       no entry and writes fresh ones (the architecture, revision 5, §7.5).
+     - ``tests/test_cache.py::test_unreadable_entry_is_a_miss_that_runs_again_and_is_replaced``
+       damages one of inv_1's two entries in five ways: cut in half, another key, a field
+       missing, neither a result nor an error, and bytes that are neither UTF-8 nor JSON.
+       Each time the note names the entry, one loop session runs that block alone, and the
+       new entry has the same key and ``STATE`` line. The test met R56 itself: the block run
+       again alone gave an op that differs in the last digits from the op solved beside its
+       deck-mate, so it compares the transient's line only.
+       ``tests/test_cache.py::test_no_cache_reads_nothing_and_writes_fresh_entries`` marks
+       every entry with a hold of -1, still readable, and a run with ``read=False``
+       simulates again and rewrites each entry with its real hold.
+   * - R56
+     - A state's op depends on its deck-mates. After one entry was deleted, edfxtp_1
+       ``CLK&!D&DE&Q`` was solved alone and its power moved from 1.42487e-11 to
+       1.42478e-11 W, and 16 edfxtp_1 instances together differed from each alone in all 32
+       currents, by up to 1.4e-4. The written value depends on what the cache held.
+     - wrong figure shipped
+     - An op deck per state (the architecture, revision 5, §7.2).
+     - not yet: comes with the corners issue. The review asks for a test that a state's
+       written value is the same with the cache empty, full, or missing its deck-mates.
+   * - R57
+     - A read-only build folder gave a 20-line traceback, ``verify --cell X`` checked that
+       the file holds X but simulated every cell, ``make characterize`` started one worker
+       per core with no way to set fewer, a cell's own failed state was not printed when the
+       line about missing tables was, and a garbled ``when`` named neither file nor cell.
+     - other
+     - A folder that cannot be made or written is one line naming the path, and for
+       ``characterize`` the cells not written (``cli.main``). ``verify --cell`` simulates the
+       cells named and no other. ``make characterize JOBS=N`` passes ``--jobs N`` on.
+       ``characterize`` prints each ``failed:`` line of its cells before the line about
+       missing or stale tables. ``states.by_state`` names the file and the cell of a garbled
+       ``when`` (the architecture, revision 5, §17).
+     - ``tests/test_cli.py::test_build_folder_that_cannot_be_made_is_one_line`` and
+       ``tests/test_cli.py::test_reports_folder_that_cannot_be_made_is_one_line`` put the
+       build folder of ``characterize`` and the reports folder of ``kit-median`` under a
+       regular file, because the tests run as root, where a read-only mode does not stop a
+       write. Each exits 2 with one line naming the path, and ``characterize`` ends it with
+       ``not written: inv_1`` and writes no library.
+       ``tests/test_verify.py::test_verify_of_one_cell_simulates_that_cell_alone`` (10
+       comparisons, and inv_1's netlist alone in the build folder).
+       ``tests/test_cli.py::test_make_passes_jobs_on`` (``make -n characterize JOBS=3``
+       shows ``--jobs 3``, and no ``--jobs`` without JOBS).
+       ``tests/test_cli.py::test_transient_past_its_count_of_time_points_fails_by_name``
+       (inv_1's two ``failed:`` lines come before the line about the other cells' missing
+       tables). ``tests/test_cli.py::test_kit_median_garbled_when`` (one line naming
+       ``A&&``, the file and the cell).
+   * - R58
+     - The README was 20 kB, cited the architecture's revision, sections and check numbers,
+       which a user does not have, gave the kit-timing recipe without its 110 warnings and
+       the switching power that drops to zero, left ``--kit``, ``--build``, ``--out`` and
+       ``--limit-pct`` out of the command table, and described the ``state`` column wrongly.
+     - other
+     - ``README.md`` is rewritten for a user who has only the repository, and the method in
+       full is in ``doc/method.md`` (the architecture, revision 5, §18).
+     - No test. The review's check is a reading by a new user.
+   * - R59
+     - signoff only notes a locked corner with no ``lib``, and rejects the pending row
+       ``leakwatch:liberty:<corner>/present`` that its help names for a dropped corner
+       ("nothing fails under the pending row"), so with 16 corners in the lock an unbuilt
+       corner fails nothing.
+     - blocks a release
+     - ``signoff/leakwatch.limits.toml`` is the lock copied, with the 16 shipped corners and
+       the rows of verify, the weighted mean and the bank. Every locked corner but
+       tt_025C_1v80 keeps its ``unbuilt:corner:`` row on ``signoff/pending``, each reason
+       starting with ``tool:`` (the architecture, revision 5, §15).
+     - ``tests/test_locked_corners.py``: every locked corner has a ``lib`` in
+       ``signoff/leakwatch.toml`` or such a row, never both. A copy with the row of
+       ss_n40C_1v28 dropped fails, and so do a row beside tt_025C_1v80's ``lib``, a row
+       without ``tool:``, a row or a ``lib`` of no locked corner, and a lock with no corner.
+   * - R60
+     - At ss_n40C_1v28 the KCL sum over the four pg pins reaches 1.0 to 1.5 fA in four
+       dfbbp_1 and three sdfxtp_1 states written from settled transients (floor 1 fA),
+       though no input of the eight cells touches a diffusion. inv_1 ``!A`` and three
+       nand2_1 states draw 0.06 to 0.11 fA and fail the gmin bound at gmin 1e-18 S.
+     - blocks a release
+     - Kirchhoff's law over every source. The options study lowers abstol and gmin until
+       both pass at the coldest corner, or the states fail by name, and neither the floor
+       nor the bound moves (the architecture, revision 5, §7.4).
+     - not yet: comes with the corners issue (``unbuilt:gmin_study`` and
+       ``unbuilt:corner:ss_n40C_1v28``, whose reason gives the measured failures). The review
+       asks for the options study's report and an ss_n40C_1v28 run with no KCL or gmin
+       failure.
+   * - R61
+     - The kit's older model set (``libs.tech/ngspice``) does not reproduce the kit's tt
+       tables either: medians dfbbp_1 30.7 %, sdfxtp_1 37.5 %, edfxtp_1 54.0 %, dlxtn_2
+       25.9 %, sdlclkp_1 44.9 % and dfrtp_4 78.4 %, and every sequential op falls back at
+       tt. Release R1 is held by the models.
+     - blocks a release
+     - None in the project. The cells stay listed with their medians, and the older set is
+       the watch's model-change case, which moves the states by -49 to +8 % (the
+       architecture, revision 5, §9 and §11).
+     - The six ``leakwatch-released:`` rows on ``signoff/pending`` give each cell's median.
+
+       not yet: the watch's model-change test comes with the watch (``unbuilt:watch``).
+   * - R62
+     - An op deck that loops over a section's corners cannot tie a fallback note to its
+       corner. ngspice writes its fallback notes to stderr unbuffered and its echoes to
+       stdout through a buffer, so in a merged log a later corner's notes came first or
+       inside an earlier corner's block (inv_1 over three corners, the middle one forced off
+       Newton). Read by position, a good op is voided and a fallback written, and read per
+       deck, one -40 C fallback voids all eight ss corners.
+     - wrong figure shipped
+     - stdout unbuffered and merged, an echoed marker before every op and ``tran``, and a
+       note belongs to the last marker before it (the architecture, revision 5, §7.2).
+     - not yet: comes with the corners issue. The review asks for a recorded three-corner
+       log whose middle corner falls back, where only that corner loses its op. Each op deck
+       of the code today holds one corner.
+   * - R63
+     - A gate cell that fails at one corner cannot be listed. inv_1 ``!A`` fails the gmin
+       bound at ss_n40C_1v28 and the six cells of use case 1 are out of every released
+       file, so the released ss_n40C_1v28 file holds no cell, signoff fails the empty
+       library and the ring gate fails. A dfbbp_1 KCL failure there takes it out of the
+       bank's file.
+     - blocks a release
+     - A cell failing at one corner leaves that corner's files with a ``present`` row naming
+       the failure. Gate benches judge the cells present and fail only where an absent cell
+       has no row, and a corner whose released file would be empty loses its ``lib`` and
+       keeps an ``unbuilt:corner:`` row (the architecture, revision 5, §15).
+     - not yet: comes with the corners issue. The review asks for tests of a gate bench with
+       an absent cell, with and without its row.
+   * - R64
+     - The watch's older model set has no section copy of its own. Sharing
+       ``build/models/<section>.lib.spice`` with the combined set lets a watch run overwrite
+       the copy under a characterisation, and the older set's whole file loads in 17.0 s
+       (its tt section 2.6 s).
+     - wrong figure shipped
+     - The copy lives under a folder named by the source's digest, written once by rename
+       (the architecture, revision 5, §3).
+     - not yet: comes with the corners issue. The review asks for a test that two model sets
+       in one build folder keep separate copies, and that a characterisation beside a watch
+       run writes the combined values.
+   * - R65
+     - The corner box of -40 to 100 C rejects the training grid's 110 and 125 C points and
+       every query that the surrogate and the watch must report as model or fit
+       extrapolation (``watch --corner tt_150C_1v80`` exits 2).
+     - blocks a release
+     - Direct runs accept -40 to 125 C and 1.28 to 1.95 V, and ``predict`` and ``watch``
+       accept any corner that parses and mark extrapolation (the architecture, revision 5,
+       §17).
+     - not yet: comes with the corners issue. The review asks for bad-input tests at 126 C
+       and 1.27 V for direct runs, and for ``predict`` at 150 C marked as model
+       extrapolation.
+   * - R66
+     - The CI budget left out signoff's fault builds. Each of the three writer faults
+       rebuilds in a clean and a patched copy in both variants (12 builds, 4 more for fault
+       4), and if a copy misses the cache every build characterises 16 corners again, up to
+       60 minutes for the six patched copies alone. A locked row without corners makes
+       verify run at all 16 corners.
+     - wasted budget
+     - A writer fault's build rewrites the libraries from the copied state tables
+       (``leakwatch write``), a test holds that a copy at another path reuses every entry,
+       verify's locked row names its three corners, and §16 sums the budget to about 41 of
+       60 minutes (the architecture, revision 5, §16).
+     - not yet: comes with the corners issue. The review asks for that test and for the
+       step times that ``.ci/run`` prints. The copied lock's ``verify_misses`` row names
+       tt_025C_1v80.
+   * - R67
+     - A run without the kit's spinit (``set ngbehavior=hsa``) reads inv_1 ``A`` at
+       ff_100C_1v95 as 478.8 pW against 373.1 pW with it (nand2_1 ``A&B`` 952.2 against
+       740.8 pW), while tt_025C_1v80 is unchanged. A run that reads only ngspice's stdout
+       misses its fallback notes, which go to stderr (nand2_1 ``A&!B`` at ss_n40C_1v28 read
+       2.19 pW from a fallback against 6.9e-5 pW settled).
+     - wrong figure shipped
+     - Every deck runs with the kit's spinit, whose digest is in the stamp and the
+       fingerprint (R49). Notes are read from the merged stream (R62), and the watch names a
+       changed spinit (the architecture, revision 5, §11).
+     - The spinit digest is in the stamp, and the spinit case of the R49 test makes the
+       other tables stale. Every deck already runs with the kit's spinit copied as
+       ``.spiceinit`` (``spice.run_deck``), with stdout and stderr merged into one
+       line-buffered pipe.
+
+       not yet: the markers that tie each note to its corner come with the corners issue
+       (R62), and the watch's spinit case with the watch (``unbuilt:watch``).
 
 Faults that must fail
 ---------------------

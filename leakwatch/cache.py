@@ -6,6 +6,7 @@ import json
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from .errors import CouldNotRun, InputError
@@ -40,9 +41,11 @@ def included_files(top: Path) -> list[Path]:
 
 
 def files_digest(paths: list[Path]) -> str:
+    """The files' contents in the order given, not where they lie: a copy of the kit elsewhere
+    has the same digest, and a changed parameter anywhere in it another."""
     digest = hashlib.sha256()
-    for path in sorted(paths):
-        digest.update(str(path).encode() + b"\0" + path.read_bytes() + b"\0")
+    for path in paths:
+        digest.update(hashlib.sha256(path.read_bytes()).digest())
     return digest.hexdigest()
 
 
@@ -71,33 +74,42 @@ def block_key(deck: str, netlist: Path, spinit: Path, models_digest: str, option
 
 # ---------------------------------------------------------------- entries
 
-class Cache:
-    """One JSON entry per (cell, section, corner, state) block under its folder."""
+def _checked(entry, key: str) -> dict:
+    if not isinstance(entry, dict) or set(entry) != set(ENTRY_KEYS) or entry["key"] != key:
+        raise ValueError("not an entry of this key")
+    if entry["state_line"] is None and not entry["errors"]:
+        raise ValueError("neither a result nor an error")
+    for part in ("state_line", "op", "tight"):
+        fields = entry[part]
+        if fields is not None and (not isinstance(fields, dict) or
+                                   not all(isinstance(v, (int, float, str)) for v in fields.values())):
+            raise ValueError(f"its {part} is not a set of fields")
+    return entry
 
-    def __init__(self, folder: Path):
+
+class Cache:
+    """One JSON entry per (cell, section, corner, state) block under its folder. With `read`
+    False no entry is read, and each block run writes a fresh one."""
+
+    def __init__(self, folder: Path, read: bool = True):
         self.folder = Path(folder)
+        self.read = read
 
     def path(self, key: str) -> Path:
         return self.folder / f"{key}.json"
 
     def get(self, key: str) -> dict | None:
+        """The entry of `key`, or None. An entry that does not parse is a miss: a note names it,
+        and the block that runs again replaces it."""
         path = self.path(key)
-        if not path.exists():
+        if not self.read or not path.exists():
             return None
         try:
-            entry = json.loads(path.read_text())
+            return _checked(json.loads(path.read_text()), key)
         except (OSError, ValueError) as exc:
-            raise InputError(f"garbled cache entry {path}: {exc}") from None
-        if not isinstance(entry, dict) or set(entry) != set(ENTRY_KEYS) or entry["key"] != key:
-            raise InputError(f"garbled cache entry {path}: not an entry of this key")
-        if entry["state_line"] is None and not entry["errors"]:
-            raise InputError(f"garbled cache entry {path}: neither a result nor an error")
-        for part in ("state_line", "op", "tight"):
-            fields = entry[part]
-            if fields is not None and (not isinstance(fields, dict) or
-                                       not all(isinstance(v, (int, float, str)) for v in fields.values())):
-                raise InputError(f"garbled cache entry {path}: its {part}")
-        return entry
+            print(f"note: cache entry {path} does not parse ({exc}); its block runs again", file=sys.stderr,
+                  flush=True)
+            return None
 
     def put(self, entry: dict) -> None:
         if set(entry) != set(ENTRY_KEYS):

@@ -52,31 +52,30 @@ def characterize(args, argv) -> int:
     corners = list(dict.fromkeys(kitmod.check_corner(kitmod.parse_corner(c), shipped_corners)
                                  for c in (args.corner or [REFERENCE])))
     cells = built_cells(args.cell)
-    probs = probability.parse_probabilities(args.probability)
     limit = args.limit_pct if args.limit_pct is not None else compare.locked_limit_pct()
     print(f"kit: {len(shipped_corners)} shipped corners; skipped, not a corner name: {', '.join(skipped) or 'none'}")
     shipped_ref = kitmod.read_shipped(kit.lib_path(REFERENCE), list(BUILT_CELLS))
     models = {c: cellmodel.build(c, shipped_ref.cells[c]) for c in BUILT_CELLS}
-    pins = {p for c in cells for p in models[c].inputs}
-    unknown = sorted(set(probs) - pins)
-    if unknown:
-        raise InputError(f"--probability names {', '.join(unknown)}, which no cell of this run has")
+    probs = probability.cell_probabilities(args.probability, {c: models[c] for c in cells})
 
     # Every cell of the configuration is extracted, so that each table's netlist can be told
     # current; only the requested cells are simulated.
     build = Path(args.build)
     options = spice.options_text()
     setups = {s.cell: s for s in spice.setup_cells(kit, [models[c] for c in BUILT_CELLS], build)}
-    now = {c: results.stamp(setups[c], options, probs if c in cells else None) for c in BUILT_CELLS}
+    shared = results.simulator(kit.models, kit.spinit)
+    now = {c: results.stamp(setups[c], options, shared, probs.get(c)) for c in BUILT_CELLS}
     ref = kitmod.parse_corner(REFERENCE)
     need = list(dict.fromkeys([ref] + corners))
     pool = spice.Pool(build, workers=args.jobs)
-    store = None if args.no_cache else cache.Cache(build / "cache")
+    store = cache.Cache(build / "cache", read=not args.no_cache)
     runs = results.characterize(pool, [setups[c] for c in cells], need, options=options, store=store)
     for c in need:
         for cell in cells:
             results.write_table(runs[(cell, c.name)], table_path(build, c.name, cell), setups[cell].subckt.labels(),
                                 now[cell])
+            for why in runs[(cell, c.name)].failures.values():
+                print(f"failed: {why}")
 
     # Each library file is written from the state tables of every cell of the configuration,
     # and only where each is present and current.
@@ -125,7 +124,7 @@ def characterize(args, argv) -> int:
         shipped = (kitmod.read_shipped(kit.lib_path(c.name), [])
                    if c.name in shipped_corners and c.name != REFERENCE else shipped_ref)
         header = liberty.header_from_shipped(shipped, c)
-        good, notes = [], []
+        good, notes = [], made_from_notes(now, cache.ngspice_version())
         for cell in BUILT_CELLS:
             table = tables[(cell, c.name)]
             measured, failures = table.values(reachable[cell])
@@ -140,10 +139,7 @@ def characterize(args, argv) -> int:
             states = [liberty.WrittenState(s.when, *measured[s.id]) for s in reachable[cell]]
             clp = sum(w[s.id] * measured[s.id][0] for s in reachable[cell])
             good.append(liberty.WrittenCell(kitmod.full_name(cell), kitmod.cell_area(kit, cell), shipped_ref.cells[cell],
-                                            states, clp))
-            if given:
-                notes.append(f"input probabilities of {kitmod.full_name(cell)}: "
-                             + ", ".join(f"{k}={v:g}" for k, v in sorted(given.items())))
+                                            states, clp, probabilities=given))
         released = [wc for wc in good if kitmod.short_name(wc.name) not in held]
         held_notes = [f"left out: {kitmod.full_name(cell)}: {why}" for cell, why in held.items()]
         for kind, cells_in, file_notes in (
@@ -160,6 +156,18 @@ def characterize(args, argv) -> int:
         print("not written: " + "; ".join(f"{cell} at {', '.join(where)}" for cell, where in unwritten.items()))
         return 1
     return 0
+
+
+def made_from_notes(now: dict, version: str) -> list[str]:
+    """The header lines that say what every state table of the file was made from."""
+    first = next(iter(now.values()))
+    lines = [f"Made from state tables whose stamps read: models_sha256 {first['models_sha256']} (every file "
+             "that libs.tech/combined/sky130.lib.spice includes),",
+             f"spinit_sha256 {first['spinit_sha256']}, ngspice_sha256 {first['ngspice_sha256']} "
+             f"({version.splitlines()[0].strip('* ')}),",
+             f"options {first['options']}, measurement_digest {first['measurement_digest']},",
+             "netlist_sha256 " + ", ".join(f"{cell} {stamp['netlist_sha256'][:16]}" for cell, stamp in now.items()) + "."]
+    return lines
 
 
 def table_path(build: Path, corner: str, cell: str) -> Path:
@@ -291,6 +299,8 @@ def verify_command(args, argv) -> int:
     kit = kitmod.open_kit(args.kit)
     path = Path(args.lib)
     corner, read = _written_file(kit, path, args.cell)
+    if args.cell:
+        read = {cell: read[cell] for cell in dict.fromkeys(args.cell)}
 
     # every state again, with no cache entry read or written
     build = Path(args.build)
@@ -315,20 +325,22 @@ def verify_command(args, argv) -> int:
     print(f"compared = {len(comparisons)}")
     print(f"worst_ratio = {top.ratio:.4g}")
     print(f"misses = {len(misses)}")
-    return 0
+    return 1 if misses else 0
 
 
 def weighted_mean_command(args, argv) -> int:
     kit = kitmod.open_kit(args.kit)
     path = Path(args.lib)
     _corner, read = _written_file(kit, path, None)
-    given = probability.parse_probabilities(args.probability)
-    pins = {p for model, *_rest in read.values() for p in model.inputs}
-    unknown = sorted(set(given) - pins)
-    if unknown:
-        raise InputError(f"--probability names {', '.join(unknown)}, which no cell of {path.name} has")
-    checks = [verify.weighted_mean(model, reachable, power, rc.cell_leakage_power, given)
-              for model, reachable, power, _currents, rc in read.values()]
+    given = liberty.header_probabilities(path)
+    for cell, pins in given.items():
+        if cell not in read:
+            raise InputError(f"{path.name}: its header gives input probabilities of {cell}, which it does not hold")
+        odd = sorted(set(pins) - set(read[cell][0].inputs))
+        if odd:
+            raise InputError(f"{path.name}: its header gives {cell} a probability of {', '.join(odd)}, not an input")
+    checks = [verify.weighted_mean(model, reachable, power, rc.cell_leakage_power, given.get(cell, {}))
+              for cell, (model, reachable, power, _currents, rc) in read.items()]
     misses = [c for c in checks if not c.passed]
     top = verify.worst_mean(checks)
     for c in misses:
@@ -336,7 +348,7 @@ def weighted_mean_command(args, argv) -> int:
     print(f"worst: {top.cell}: cell_leakage_power {top.written:.6g} W, weighted sum {top.recomputed:.6g} W")
     print(f"worst_pct = {100 * top.relative:.4g}")
     print(f"misses = {len(misses)}")
-    return 0
+    return 1 if misses else 0
 
 
 # ---------------------------------------------------------------- OpenSTA bank
@@ -443,11 +455,13 @@ def main(argv: list[str] | None = None) -> int:
     ch.add_argument("--kit", default=kitmod.DEFAULT_KIT)
     ch.add_argument("--corner", action="append", help=f"e.g. {REFERENCE} (repeatable)")
     ch.add_argument("--cell", action="append", help="short cell name, e.g. dlxtn_2 (repeatable)")
-    ch.add_argument("--probability", action="append", help="PIN=P, the probability that an input is 1")
+    ch.add_argument("--probability", action="append",
+                    help="CELL:PIN=P, the probability that a cell's input is 1; a bare PIN=P applies to every "
+                         "cell of the run with that input (repeatable)")
     ch.add_argument("--limit-pct", type=_positive(float), default=None,
                     help="kit median limit (default: kit_median_limit_pct of signoff/leakwatch.limits.toml)")
     ch.add_argument("--jobs", type=_positive(int), default=None, help="workers (default: one a core)")
-    ch.add_argument("--no-cache", action="store_true", help="simulate every state again, reading no cache entry")
+    ch.add_argument("--no-cache", action="store_true", help="simulate every state again, reading no cache entry and writing fresh ones")
     ch.add_argument("--build", default="build")
     ch.add_argument("--out", default="build/lib")
     km = sub.add_parser("kit-median", help="kit median of the characterised and the released tt file")
@@ -459,13 +473,13 @@ def main(argv: list[str] | None = None) -> int:
     km.add_argument("--kit", default=kitmod.DEFAULT_KIT)
     ve = sub.add_parser("verify", help="simulate every state of a written file again and compare")
     ve.add_argument("--lib", default=CHARACTERISED_TT)
-    ve.add_argument("--cell", action="append", help="a cell the file must hold (repeatable)")
+    ve.add_argument("--cell", action="append",
+                    help="a cell the file must hold, and the only ones simulated (repeatable; default every cell)")
     ve.add_argument("--jobs", type=_positive(int), default=None, help="workers (default: one a core)")
     ve.add_argument("--build", default="build/verify")
     ve.add_argument("--kit", default=kitmod.DEFAULT_KIT)
     wm = sub.add_parser("weighted-mean", help="cell_leakage_power against the weighted sum of the file's states")
     wm.add_argument("--lib", default=CHARACTERISED_TT)
-    wm.add_argument("--probability", action="append", help="PIN=P, the probability that an input is 1")
     wm.add_argument("--kit", default=kitmod.DEFAULT_KIT)
     bk = sub.add_parser("bank", help="OpenSTA's leakage of the register bank against the project's own sum")
     bk.add_argument("--duties", default="sta/bank_duties.txt")
@@ -479,6 +493,7 @@ def main(argv: list[str] | None = None) -> int:
     be.add_argument("--sample", type=_positive(int), default=4, help="states of each cell run in fresh processes")
     be.add_argument("--report", default="reports/bench.md")
     be.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    args = None
     try:
         args = ap.parse_args(argv)
         if args.cmd == "characterize":
@@ -494,6 +509,14 @@ def main(argv: list[str] | None = None) -> int:
         return kit_median(args, argv[1:])
     except (InputError, CouldNotRun) as exc:
         print(f"leakwatch: {exc}", file=sys.stderr)
+        return 2
+    except OSError as exc:
+        # a folder that cannot be written, a full disk: the path, and what was not written
+        where = f"{exc.filename}: {exc.strerror}" if exc.filename else str(exc)
+        unwritten = ""
+        if args is not None and args.cmd == "characterize":
+            unwritten = "; not written: " + ", ".join(built_cells(args.cell))
+        print(f"leakwatch: {where}{unwritten}", file=sys.stderr)
         return 2
     except RunFailure as exc:
         print(f"leakwatch: {exc}", file=sys.stderr)

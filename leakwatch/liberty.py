@@ -1,7 +1,7 @@
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit as kitmod
@@ -18,6 +18,7 @@ BOOLEAN_PIN_ATTRS = ("clock", "clock_gate_clock_pin", "clock_gate_enable_pin", "
 CELL_ATTRS = ("cell_footprint", "clock_gating_integrated_cell")
 STORAGE_ATTRS = ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1",
                  "clear_preset_var2", "enable", "data_in")
+PROBABILITIES_NOTE = "input probabilities of"     # the header line that the weighted mean reads back
 UNIT_SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -82,6 +83,7 @@ class WrittenCell:
     states: list                # WrittenState
     cell_leakage_power: float   # W
     comment: str = ""
+    probabilities: dict = field(default_factory=dict)   # input pin -> P(1), where not 0.5
 
 
 def write_library(path: Path, header: Header, cells: list[WrittenCell], command: str,
@@ -97,6 +99,10 @@ def write_library(path: Path, header: Header, cells: list[WrittenCell], command:
     out.append("   the split by pin is in leakage_current / pg_current, signed into the cell.")
     for n in notes:
         out.append(f"   {n}")
+    for c in cells:
+        if c.probabilities:
+            given = ", ".join(f"{pin}={p:g}" for pin, p in sorted(c.probabilities.items()))
+            out.append(f"   {PROBABILITIES_NOTE} {c.name}: {given}")
     out.append("*/")
     out.append(f'library ("leakwatch_sky130_fd_sc_hd__{header.name}") {{')
     out.append('    technology ("cmos");')
@@ -251,3 +257,33 @@ def read_library(path: Path) -> tuple[dict, dict[str, ReadCell]]:
                                  f"not of {', '.join(PG_ORDER)}")
         cells[kitmod.short_name(name)] = ReadCell(name, float(clp) * pw, power, currents, g)
     return header, cells
+
+
+def header_probabilities(path: Path) -> dict[str, dict[str, float]]:
+    """{short cell name: {pin: P}} from the header comment of a written file, each input that
+    its cell's weights took at other than 0.5."""
+    path = Path(path)
+    if not path.exists():
+        raise InputError(f"missing library {path}")
+    text = path.read_text(errors="replace")
+    head = text[:text.find("library (")] if "library (" in text else ""
+    out = {}
+    for line in head.splitlines():
+        line = line.strip()
+        if not line.startswith(PROBABILITIES_NOTE + " "):
+            continue
+        name, sep, given = line[len(PROBABILITIES_NOTE) + 1:].partition(": ")
+        cell = kitmod.short_name(name)
+        if not sep or cell in out:
+            raise InputError(f"{path.name}: header line {line!r} does not parse")
+        out[cell] = {}
+        for item in given.split(", "):
+            pin, eq, value = item.partition("=")
+            try:
+                p = float(value)
+            except ValueError:
+                p = float("nan")
+            if not eq or not pin or not 0.0 <= p <= 1.0:
+                raise InputError(f"{path.name}: header line {line!r} does not parse")
+            out[cell][pin] = p
+    return out

@@ -14,20 +14,52 @@ from .errors import InputError
 SUM_TOLERANCE = 1e-12
 
 
-def parse_probabilities(items: list[str] | None) -> dict[str, float]:
-    """`["RESET_B=0.99", ...]` -> {"RESET_B": 0.99}; bad text is bad input."""
-    out: dict[str, float] = {}
+def parse_probability(item: str) -> tuple[str | None, str, float]:
+    """`dfrtp_4:D=0.2` -> ("dfrtp_4", "D", 0.2); `D=0.2` -> (None, "D", 0.2). Bad text is bad input."""
+    if "=" not in item:
+        raise InputError(f"--probability {item!r}: expected CELL:PIN=P or PIN=P")
+    name, val = item.split("=", 1)
+    cell, _sep, pin = name.rpartition(":")
+    if not pin.strip() or (_sep and not cell.strip()):
+        raise InputError(f"--probability {item!r}: expected CELL:PIN=P or PIN=P")
+    try:
+        p = float(val)
+    except ValueError:
+        raise InputError(f"--probability {item!r}: {val!r} is not a number") from None
+    if not (0.0 <= p <= 1.0) or math.isnan(p):
+        raise InputError(f"--probability {item!r}: a probability lies in [0, 1]")
+    return (cell.strip() or None), pin.strip(), p
+
+
+def cell_probabilities(items: list[str] | None, models: dict[str, CellModel]) -> dict[str, dict[str, float]]:
+    """{cell: {pin: P}} for the cells of a run (short name -> model). `CELL:PIN=P` names one
+    cell's pin and wins over a bare `PIN=P`, which applies to every cell of the run that has
+    the pin. A cell or pin that the run does not have, or one pin given twice, is bad input."""
+    bare: dict[str, float] = {}
+    own: dict[tuple[str, str], float] = {}
     for item in items or []:
-        if "=" not in item:
-            raise InputError(f"--probability {item!r}: expected PIN=P")
-        pin, val = item.split("=", 1)
-        try:
-            p = float(val)
-        except ValueError:
-            raise InputError(f"--probability {item!r}: {val!r} is not a number") from None
-        if not (0.0 <= p <= 1.0) or math.isnan(p):
-            raise InputError(f"--probability {item!r}: a probability lies in [0, 1]")
-        out[pin.strip()] = p
+        cell, pin, p = parse_probability(item)
+        if cell is None:
+            if not any(pin in m.inputs for m in models.values()):
+                raise InputError(f"--probability {item!r}: no cell of this run has an input {pin}")
+            if pin in bare:
+                raise InputError(f"--probability gives {pin} twice")
+            bare[pin] = p
+            continue
+        short = cell.removeprefix("sky130_fd_sc_hd__")
+        if short not in models:
+            raise InputError(f"--probability {item!r}: {cell} is not a cell of this run")
+        if pin not in models[short].inputs:
+            raise InputError(f"--probability {item!r}: {short} has no input {pin}")
+        if (short, pin) in own:
+            raise InputError(f"--probability gives {short}:{pin} twice")
+        own[(short, pin)] = p
+    out = {}
+    for cell, model in models.items():
+        given = {pin: p for pin, p in bare.items() if pin in model.inputs}
+        given.update({pin: p for (c, pin), p in own.items() if c == cell})
+        if given:
+            out[cell] = given
     return out
 
 

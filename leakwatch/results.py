@@ -14,7 +14,8 @@ from .errors import CouldNotRun, InputError, RunFailure
 # not current.
 MEASUREMENT_CODE = ("leakwatch/measure.py", "leakwatch/spice.py", "leakwatch/sequences.py", "leakwatch/results.py",
                     "decks/state_loop.sp", "decks/state_block.sp", "decks/op_check.sp", "decks/op_point.sp")
-CURRENT_KEYS = ("netlist_sha256", "options", "measurement_digest")
+CURRENT_KEYS = ("netlist_sha256", "models_sha256", "spinit_sha256", "ngspice_sha256", "options",
+                "measurement_digest")
 
 
 @dataclass
@@ -70,12 +71,15 @@ def run_round(pool: spice.Pool, setups: list[spice.CellSetup], todo: dict, hold:
             found = store.get(keys[(setup.cell, b.tag)])
             if found is not None:
                 entries[(setup.cell, b.tag)] = found
-    fresh = _simulate(pool, [(setup, b) for setup, b in blocks if (setup.cell, b.tag) not in entries], options)
-    for (cell, tag), entry in fresh.items():
+
+    # Each entry is put as soon as its block is done, so a run that is killed keeps its work.
+    def done(cell: str, tag: str, entry: dict):
         if store is not None:
             entry["key"] = keys[(cell, tag)]
             store.put(entry)
         entries[(cell, tag)] = entry
+
+    _simulate(pool, [(setup, b) for setup, b in blocks if (setup.cell, b.tag) not in entries], options, done)
 
     found = {}
     for setup, b in blocks:
@@ -88,9 +92,10 @@ def run_round(pool: spice.Pool, setups: list[spice.CellSetup], todo: dict, hold:
     return found
 
 
-def _simulate(pool: spice.Pool, blocks: list, options: str) -> dict:
-    """{(cell, block tag): cache entry} of each block run: its STATE line or errors, then both
-    ops of its state, seeded from its own transient."""
+def _simulate(pool: spice.Pool, blocks: list, options: str, done) -> None:
+    """Run each block: its STATE line or errors, then both ops of its state, seeded from its own
+    transient. `done(cell, block tag, cache entry)` is called for each block as soon as nothing
+    of it runs again."""
     loops = []
     for setup in {s.cell: s for s, _b in blocks}.values():
         for section in kitmod.SECTIONS:
@@ -107,6 +112,8 @@ def _simulate(pool: spice.Pool, blocks: list, options: str) -> dict:
         entries[(setup.cell, b.tag)] = {"key": "", "cell": setup.cell, "corner": b.corner.name, "state": b.state.id,
                                         "hold": b.hold, "state_line": fields, "errors": errors, "op": None,
                                         "tight": None, "note": None}
+        if not fields:
+            done(setup.cell, b.tag, entries[(setup.cell, b.tag)])
 
     # op decks: one per cell and corner, one instance per state, each seeded from its own
     # transient, so that an entry holds what its own block made
@@ -124,16 +131,20 @@ def _simulate(pool: spice.Pool, blocks: list, options: str) -> dict:
                     tran = measure.transient(fields, spice.loop_nodes(setup), setup.model.inputs, label)
                     seeds.append(spice.Seed(b.state, {n: v / corner.vdd for n, v in tran.volts.items()}))
             decks += [(setup, corner.process, chunk, [corner]) for chunk in _chunks(seeds, spice.MAX_INSTANCES)]
-    ops = _op_runs(pool, decks, options)
+
+    def solved(key: tuple, value: tuple):
+        cell, corner, state = key
+        op, tight, note = value
+        entry = entries[(cell, f"{corner}.{state}")]
+        entry.update(op=op, tight=tight, note=note)
+        done(cell, f"{corner}.{state}", entry)
 
     # A fallback or an error at a point voids every instance solved there, so each runs again
     # in a deck of its own (R44).
+    ops = _op_runs(pool, decks, options, solved)
     alone = [(setup, section, [seed], corners) for setup, section, seeds, corners in decks if len(seeds) > 1
              for seed in seeds if ops[(setup.cell, corners[0].name, seed.state.id)][2] is not None]
-    ops.update(_op_runs(pool, alone, options))
-    for (cell, corner, state), (op, tight, note) in ops.items():
-        entries[(cell, f"{corner}.{state}")].update(op=op, tight=tight, note=note)
-    return entries
+    _op_runs(pool, alone, options, solved)
 
 
 def _run_loops(pool: spice.Pool, loops: list, options: str) -> dict:
@@ -168,21 +179,33 @@ def _run_loops(pool: spice.Pool, loops: list, options: str) -> dict:
     return found
 
 
-def _op_runs(pool: spice.Pool, decks: list, options: str) -> dict:
+def _op_runs(pool: spice.Pool, decks: list, options: str, final=None) -> dict:
     """Run op decks [(setup, section, seeds, corners)], each again at most RESTARTS times if it
-    dies; {(cell, corner name, state id): (OP fields, TIGHT fields, note)}."""
+    dies; {(cell, corner name, state id): (OP fields, TIGHT fields, note)}. As each deck ends,
+    `final(key, value)` is called for every instance that will not run again: one alone in its
+    deck, or one whose point gave no note."""
     found = {}
     pending = [(deck, 0) for deck in decks]
     while pending:
+        def ended(i: int, out: spice.SessionOutput, pending=pending):
+            (setup, _section, seeds, corners), _tries = pending[i]
+            if not out.ended:
+                return
+            got = read_ops(setup, out, [s.state for s in seeds], corners)
+            found.update(got)
+            for key, value in got.items():
+                if final is not None and (len(seeds) == 1 or value[2] is None):
+                    final(key, value)
+
         outputs = pool.run([spice.Session(setup.cell, section, "OP",
                                           spice.op_deck(setup, section, seeds, corners, options), setup.spinit,
                                           [f"{c.name}.{s.state.id}" for c in corners for s in seeds])
-                            for (setup, section, seeds, corners), _tries in pending])
+                            for (setup, section, seeds, corners), _tries in pending], ended)
         again = []
         for ((setup, section, seeds, corners), tries), out in zip(pending, outputs):
             if out.ended:
-                found.update(read_ops(setup, out, [s.state for s in seeds], corners))
-            elif tries >= RESTARTS:
+                continue
+            if tries >= RESTARTS:
                 raise CouldNotRun(f"ngspice session of {setup.cell} ({section}, OP deck) ended without its END line "
                                   f"{tries + 1} times")
             else:
@@ -290,11 +313,20 @@ def measurement_digest() -> str:
     return digest.hexdigest()
 
 
-def stamp(setup: spice.CellSetup, options: str, probabilities: dict | None = None) -> dict:
-    """What a state table was made from: the netlist, the options and the measurement code, and
-    the input probabilities that the cell's weights take."""
+def simulator(models: Path, spinit: Path) -> dict:
+    """The part of a stamp that every cell shares: the model files that the decks load (each
+    file the library includes, by content), the kit's spinit and `ngspice -v`."""
+    return {"models_sha256": cache.files_digest(cache.included_files(models)),
+            "spinit_sha256": hashlib.sha256(spinit.read_bytes()).hexdigest(),
+            "ngspice_sha256": hashlib.sha256(cache.ngspice_version().encode()).hexdigest()}
+
+
+def stamp(setup: spice.CellSetup, options: str, shared: dict, probabilities: dict | None = None) -> dict:
+    """What a state table was made from: the netlist, the models, spinit and ngspice of
+    `shared` (see simulator), the options and the measurement code, and the input
+    probabilities that the cell's weights take."""
     given = {p: v for p, v in (probabilities or {}).items() if p in setup.model.inputs}
-    return {"netlist_sha256": hashlib.sha256(setup.netlist.read_bytes()).hexdigest(), "options": options,
+    return {"netlist_sha256": hashlib.sha256(setup.netlist.read_bytes()).hexdigest(), **shared, "options": options,
             "measurement_digest": measurement_digest(),
             "probabilities": " ".join(f"{p}={v:g}" for p, v in sorted(given.items()))}
 
@@ -337,7 +369,7 @@ class Table:
     rows: dict              # state id -> row
 
     def stale(self, now: dict) -> list[str]:
-        """The keys of the stamp that differ from what the run uses now."""
+        """The keys of the stamp that differ from what the run uses now, or that it lacks."""
         return [k for k in CURRENT_KEYS if self.made_from.get(k) != now[k]]
 
     @property
@@ -373,7 +405,8 @@ def read_table(path: Path) -> Table:
         if not sep and not key.endswith(":"):
             raise InputError(f"{path} does not parse: stamp line {key!r}")
         made_from[key.rstrip(":")] = value
-    missing = [k for k in (*CURRENT_KEYS, "probabilities") if k not in made_from]
+    # A stamp without one of CURRENT_KEYS is an older table's, and stale, not garbled.
+    missing = [k for k in ("probabilities",) if k not in made_from]
     if missing:
         raise InputError(f"{path} does not parse: its stamp lacks {', '.join(missing)}")
     reader = csv.DictReader(lines)

@@ -1,11 +1,13 @@
 from __future__ import annotations
 
 import concurrent.futures as cf
+import ctypes
 import multiprocessing as mp
 import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -308,10 +310,22 @@ def parse_output(text: str, cell: str, kinds: tuple[str, ...]) -> SessionOutput:
 # ---------------------------------------------------------------- sessions
 
 _WORKER_DIR: Path | None = None
+PR_SET_PDEATHSIG = 1
 
 
-def _init_worker(queue, base: str):
+def die_with_parent(parent: int) -> None:
+    """Have the kernel kill this process when its parent ends, whatever signal ended the parent.
+    A parent already gone before the request ends this process here."""
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+def _init_worker(queue, base: str, parent: int):
     global _WORKER_DIR
+    die_with_parent(parent)
     _WORKER_DIR = Path(base) / f"worker-{queue.get()}"
     _WORKER_DIR.mkdir(parents=True, exist_ok=True)
 
@@ -332,9 +346,10 @@ def run_deck(deck_text: str, spinit: Path, run_dir: Path | None = None) -> str:
     stdbuf = shutil.which("stdbuf")
     if stdbuf is None:
         raise CouldNotRun("stdbuf (coreutils) is not on PATH")
+    worker = os.getpid()
     proc = subprocess.run([stdbuf, "-oL", "-eL", exe, "-b", "session.sp"], cwd=folder,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, check=False,
-                          env={**os.environ, "OMP_NUM_THREADS": "1"})
+                          env={**os.environ, "OMP_NUM_THREADS": "1"}, preexec_fn=lambda: die_with_parent(worker))
     return proc.stdout
 
 
@@ -374,8 +389,9 @@ class Pool:
         self.progress = progress
         self.usage: list[tuple[Session, dict]] = []       # each session run, with what it used
 
-    def run(self, sessions: list[Session]) -> list[SessionOutput]:
-        """Each session's output; one that died says so by `ended` being False."""
+    def run(self, sessions: list[Session], ended=None) -> list[SessionOutput]:
+        """Each session's output; one that died says so by `ended` being False. `ended(i, output)`
+        is called in this process as soon as session i has ended."""
         if not sessions:
             return []
         ctx = mp.get_context("fork")
@@ -386,7 +402,7 @@ class Pool:
         done = 0
         outputs: list[SessionOutput | None] = [None] * len(sessions)
         with cf.ProcessPoolExecutor(max_workers=min(self.workers, len(sessions)), mp_context=ctx,
-                                    initializer=_init_worker, initargs=(queue, str(self.runs))) as pool:
+                                    initializer=_init_worker, initargs=(queue, str(self.runs), os.getpid())) as pool:
             futures = {pool.submit(_job, s.deck, str(s.spinit)): i for i, s in enumerate(sessions)}
             for fut in cf.as_completed(futures):
                 i = futures[fut]
@@ -398,6 +414,8 @@ class Pool:
                     raise CouldNotRun(f"ngspice session of {s.cell} ({s.section}, {s.kind} deck) printed an "
                                       f"error outside its blocks: {out.errors[None][0]}")
                 outputs[i] = out
+                if ended is not None:
+                    ended(i, out)
                 done += len(s.expected)
                 if self.progress:
                     what = "states simulated" if s.kind == "STATE" else "operating points"

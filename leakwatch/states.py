@@ -125,11 +125,22 @@ def state_for_when(model: CellModel, states: list[State], when: str) -> list[Sta
 
 
 def by_state(model: CellModel, states: list[State], values: dict, where: str, name: str, group: str) -> dict:
-    """{when: value} of a written cell -> {state id: value}; each `when` must cover one state."""
-    out = {}
+    """{when: value} of a written cell -> {state id: value}; each `when` must cover one state, no
+    two the same one, and every reachable state one."""
+    out, whens = {}, {}
     for when, v in values.items():
-        hits = state_for_when(model, states, when)
+        try:
+            hits = state_for_when(model, states, when)
+        except InputError as exc:
+            raise InputError(f"{where}: {name} {group}: {exc}") from None
         if len(hits) != 1:
             raise InputError(f"{where}: {name} {group} when {when!r} covers {len(hits)} reachable states, not one")
-        out[hits[0].id] = v
+        # OpenSTA sums every group whose when holds, so a second group of one state counts it twice
+        sid = hits[0].id
+        if sid in out:
+            raise InputError(f"{where}: {name} {group} when {when!r} covers the state of when {whens[sid]!r} again")
+        out[sid], whens[sid] = v, when
+    for s in states:
+        if s.id not in out:
+            raise InputError(f"{where}: {name} has no {group} for the reachable state {s.when}")
     return out

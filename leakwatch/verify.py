@@ -77,9 +77,6 @@ def written_states(model, reachable: list, cell, where: str) -> tuple[dict, dict
     exactly one `when` of each group."""
     power = states.by_state(model, reachable, cell.power, where, cell.name, "leakage_power")
     currents = states.by_state(model, reachable, cell.currents, where, cell.name, "leakage_current")
-    for s in reachable:
-        if s.id not in power or s.id not in currents:
-            raise InputError(f"{where}: {cell.name} has no leakage_power and leakage_current for {s.when}")
     return power, currents
 
 

@@ -51,8 +51,8 @@ def test_own_sum_by_hand(sky130, written, tmp_path, duty):
     d = duties_file(tmp_path, f"a {duty}\nb 0.5\n")
     sums = {s.instance.name: s for s in cli._bank_sums(sky130, netlist, d, written, Path("x.lib"))}
     inv, nand = written["inv_1"].power, written["nand2_1"].power
-    assert sums["i0"].power == pytest.approx(duty * inv["A"] + (1 - duty) * inv["!A"], rel=1e-12)
-    assert sums["n0"].power == pytest.approx(duty * nand["A&B"] + (1 - duty) * nand["!A&B"], rel=1e-12)
+    assert sums["i0"].power == pytest.approx(duty * inv["A"] + (1 - duty) * inv["!A"], rel=1e-12, abs=0)
+    assert sums["n0"].power == pytest.approx(duty * nand["A&B"] + (1 - duty) * nand["!A&B"], rel=1e-12, abs=0)
     assert bank.pin_duties(list(sums.values())) == {"n0/B": 1.0}
 
 
@@ -64,9 +64,9 @@ def test_difference_either_side(sta, ok):
 def test_register_duties_are_the_equilibrium(sky130, written, mapped):
     d = bank.read_duties(ROOT / "sta" / "bank_duties.txt")
     sums = {s.instance.cell: s for s in cli._bank_sums(sky130, mapped, d, written, Path("x.lib"))}
-    assert sums["sdfxtp_1"].registers == {"Q": pytest.approx(0.1 * 0.2 + 0.9 * 0.5)}     # SCE ? SCD : D
-    assert sums["edfxtp_1"].registers == {"Q": pytest.approx(0.5)}                       # P(D), whatever DE
-    assert sums["dlxtn_2"].registers == {"Q": pytest.approx(0.5)}
+    assert sums["sdfxtp_1"].registers == {"Q": pytest.approx(0.1 * 0.2 + 0.9 * 0.5, rel=1e-6, abs=0)}     # SCE ? SCD : D
+    assert sums["edfxtp_1"].registers == {"Q": pytest.approx(0.5, rel=1e-6, abs=0)}                       # P(D), whatever DE
+    assert sums["dlxtn_2"].registers == {"Q": pytest.approx(0.5, rel=1e-6, abs=0)}
 
 
 # ---------------------------------------------------------------- the bank in OpenSTA

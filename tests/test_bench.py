@@ -19,10 +19,10 @@ def figures(**change) -> bench.CellFigures:
 
 def test_figures_by_hand():
     f = figures()
-    assert f.states_per_core_second == pytest.approx(12 / 12.0)
-    assert f.loop_per_state_s == pytest.approx(9.0 / 12)
-    assert f.fresh_per_state_s == pytest.approx(7.5)
-    assert f.fresh_per_state_s / f.loop_per_state_s == pytest.approx(10.0)
+    assert f.states_per_core_second == pytest.approx(12 / 12.0, rel=1e-6, abs=0)
+    assert f.loop_per_state_s == pytest.approx(9.0 / 12, rel=1e-6, abs=0)
+    assert f.fresh_per_state_s == pytest.approx(7.5, rel=1e-6, abs=0)
+    assert f.fresh_per_state_s / f.loop_per_state_s == pytest.approx(10.0, rel=1e-6, abs=0)
 
 
 def test_report_names_its_command_and_every_row():

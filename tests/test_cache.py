@@ -175,17 +175,38 @@ def test_session_that_keeps_dying_fails_by_name_and_caches_nothing(setups, tmp_p
 
 # ---------------------------------------------------------------- entries
 
-def test_garbled_entry_fails_by_name(setups, tmp_path):
+def test_unreadable_entry_is_a_miss_that_runs_again_and_is_replaced(setups, tmp_path, logged, capfd):
+    _cut, sessions, _log = logged
     store = cache.Cache(tmp_path / "cache")
     run(setups["inv_1"], [TT], store, tmp_path)
     entry = sorted((tmp_path / "cache").glob("*.json"))[0]
     good = entry.read_text()
-    for bad in (good[: len(good) // 2], json.dumps({**json.loads(good), "key": "0" * 64}),
-                json.dumps({k: v for k, v in json.loads(good).items() if k != "op"}),
-                json.dumps({**json.loads(good), "state_line": None, "errors": []})):
-        entry.write_text(bad)
-        with pytest.raises(InputError, match=re.escape(entry.name)):
-            run(setups["inv_1"], [TT], store, tmp_path)
+    bad_entries = (good[: len(good) // 2], json.dumps({**json.loads(good), "key": "0" * 64}),
+                   json.dumps({k: v for k, v in json.loads(good).items() if k != "op"}),
+                   json.dumps({**json.loads(good), "state_line": None, "errors": []}), "\udcff not json")
+    for k, bad in enumerate(bad_entries):
+        entry.write_text(bad, errors="surrogateescape")
+        capfd.readouterr()
+        run(setups["inv_1"], [TT], store, tmp_path)
+        assert f"note: cache entry {entry} does not parse" in capfd.readouterr().err
+        assert len(sessions("loop")) == 2 + k                 # the one block again, not both
+        assert len(sessions("loop")[-1]) == 1
+        # the same block again; its op, solved now without its deck-mate, may differ in the last
+        # digits (R56), so only the transient is compared
+        again, before = json.loads(entry.read_text()), json.loads(good)
+        assert again["key"] == before["key"] and again["state_line"] == before["state_line"]
+
+
+def test_no_cache_reads_nothing_and_writes_fresh_entries(setups, tmp_path, logged):
+    _cut, sessions, _log = logged
+    run(setups["inv_1"], [TT], cache.Cache(tmp_path / "cache"), tmp_path)
+    entries = sorted((tmp_path / "cache").glob("*.json"))
+    for path in entries:
+        path.write_text(json.dumps({**json.loads(path.read_text()), "hold": -1.0}))   # marked, still readable
+    run(setups["inv_1"], [TT], cache.Cache(tmp_path / "cache", read=False), tmp_path)
+    assert len(sessions("loop")) == 2
+    assert sorted((tmp_path / "cache").glob("*.json")) == entries
+    assert all(json.loads(path.read_text())["hold"] == 10.0 for path in entries)
 
 
 def test_error_line_of_a_state_is_cached_as_its_failure(setups, tmp_path, monkeypatch):

@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -133,7 +134,8 @@ def kit_median(tmp_path, characterised: Path, released: Path | None = None, resu
 
 
 def test_kit_median_garbled_when(capsys, folders, tmp_path):
-    fails_with_one_line(capsys, kit_median(tmp_path, CASES / "inv_1_garbled_when.lib"), "A&&")
+    fails_with_one_line(capsys, kit_median(tmp_path, CASES / "inv_1_garbled_when.lib"), "A&&",
+                        "inv_1_garbled_when.lib", "sky130_fd_sc_hd__inv_1")
     assert written(tmp_path / "reports") == []
 
 
@@ -209,3 +211,38 @@ def test_transient_past_its_count_of_time_points_fails_by_name(capsys, folders, 
     build, _out = folders
     table = (build / "results" / "tt_025C_1v80" / "inv_1.csv").read_text()
     assert table.count("the transient stopped at its limit of 20 time points (inv_1, section tt, state s") == 2
+    # the cell's own failures come before the line about the other cells' missing tables
+    lines = out.splitlines()
+    failed = [k for k, ln in enumerate(lines) if ln.startswith("failed: ngspice failed: inv_1 ")]
+    missing = [k for k, ln in enumerate(lines) if ln.startswith("not written: both files at tt_025C_1v80")]
+    assert len(failed) == 2 and len(missing) == 1 and max(failed) < missing[0]
+
+
+# ---------------------------------------------------------------- folders that cannot be written (R57)
+
+def test_build_folder_that_cannot_be_made_is_one_line(capsys, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "plain_file").write_text("not a folder\n")
+    build = tmp_path / "plain_file" / "build"
+    line = fails_with_one_line(capsys, ["characterize", "--build", str(build), "--out", str(tmp_path / "out"),
+                                        "--cell", "inv_1", "--jobs", "1"], str(tmp_path / "plain_file"))
+    assert line.endswith("not written: inv_1")
+    assert not (tmp_path / "out").exists()
+
+
+def test_reports_folder_that_cannot_be_made_is_one_line(capsys, tmp_path, tt_run):
+    (tmp_path / "plain_file").write_text("not a folder\n")
+    argv = ["kit-median", "--limit-pct", "25", "--characterised", str(tt_run["characterised"]),
+            "--released", str(tt_run["released"]), "--results", str(tt_run["results"]),
+            "--reports", str(tmp_path / "plain_file" / "reports")]
+    fails_with_one_line(capsys, argv, str(tmp_path / "plain_file"))
+
+
+def test_make_passes_jobs_on():
+    root = Path(__file__).resolve().parent.parent
+    dry = subprocess.run(["make", "-n", "-C", str(root), "characterize", "JOBS=3"], capture_output=True, text=True,
+                         check=True).stdout
+    assert "leakwatch characterize --jobs 3" in dry
+    dry = subprocess.run(["make", "-n", "-C", str(root), "characterize"], capture_output=True, text=True,
+                         check=True).stdout
+    assert "--jobs" not in dry

@@ -239,9 +239,9 @@ def test_edfxtp_1_weight_of_one_state_by_hand(models, enumerated):
     # !CLK&D&!DE&Q: 0.5 * 0.5 * 0.5 * 0.5 = 0.0625
     state = next(s for s in r if s.when == "!CLK&D&!DE&Q")
     assert w[state.id] == pytest.approx(0.0625, abs=1e-15)
-    assert probability.stored_probability(m, "IQ", {"CLK": 0.5, "D": 0.5, "DE": 0.5}) == pytest.approx(0.5)
+    assert probability.stored_probability(m, "IQ", {"CLK": 0.5, "D": 0.5, "DE": 0.5}) == pytest.approx(0.5, rel=1e-6, abs=0)
     # with P(D) = 0.8 the fixed point is P(D) = 0.8: 0.4 / (1 - 0.5)
-    assert probability.stored_probability(m, "IQ", {"CLK": 0.5, "D": 0.8, "DE": 0.5}) == pytest.approx(0.8)
+    assert probability.stored_probability(m, "IQ", {"CLK": 0.5, "D": 0.8, "DE": 0.5}) == pytest.approx(0.8, rel=1e-6, abs=0)
 
 
 def test_dfrtp_4_weights_by_hand(models, enumerated):
@@ -260,13 +260,13 @@ def test_dfrtp_4_weights_by_hand(models, enumerated):
 def test_sdlclkp_1_latch_probability_by_hand(models, enumerated):
     m = models["sdlclkp_1"]
     r, _ = enumerated["sdlclkp_1"]
-    assert probability.stored_probability(m, "M0", {p: 0.5 for p in m.inputs}) == pytest.approx(0.75)
+    assert probability.stored_probability(m, "M0", {p: 0.5 for p in m.inputs}) == pytest.approx(0.75, rel=1e-6, abs=0)
     w = {s.when: v for s, v in zip(r, (probability.weights(m, r)[s.id] for s in r))}
-    assert w["CLK&GATE&SCE&GCLK"] == pytest.approx(0.125 * 0.75)
-    assert w["CLK&GATE&SCE&!GCLK"] == pytest.approx(0.125 * 0.25)
-    assert w["!CLK&GATE&SCE"] == pytest.approx(0.125)
+    assert w["CLK&GATE&SCE&GCLK"] == pytest.approx(0.125 * 0.75, rel=1e-6, abs=0)
+    assert w["CLK&GATE&SCE&!GCLK"] == pytest.approx(0.125 * 0.25, rel=1e-6, abs=0)
+    assert w["!CLK&GATE&SCE"] == pytest.approx(0.125, rel=1e-6, abs=0)
     # GATE=0.9, SCE=0.5: P(GATE|SCE) = 1 - 0.1 * 0.5 = 0.95
-    assert probability.stored_probability(m, "M0", {"CLK": 0.5, "GATE": 0.9, "SCE": 0.5}) == pytest.approx(0.95)
+    assert probability.stored_probability(m, "M0", {"CLK": 0.5, "GATE": 0.9, "SCE": 0.5}) == pytest.approx(0.95, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("table, match", [

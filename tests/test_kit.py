@@ -126,7 +126,7 @@ def test_unknown_cell_area(sky130):
 
 
 def test_cell_area_from_lef_size(sky130):
-    assert kit.cell_area(sky130, "dfrtp_4") == pytest.approx(10.58 * 2.72, rel=1e-12)
+    assert kit.cell_area(sky130, "dfrtp_4") == pytest.approx(10.58 * 2.72, rel=1e-12, abs=0)
     assert kit.cell_area(sky130, "sky130_fd_sc_hd__dfrtp_4") == kit.cell_area(sky130, "dfrtp_4")
 
 

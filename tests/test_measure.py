@@ -110,9 +110,9 @@ def shifted(pin: str, amps: float) -> dict:
 def test_good_state():
     m = judge()
     assert m.written_from == "op" and m.op_note == ""
-    assert m.power_w == pytest.approx(VDD * SUPPLY)
-    assert m.floor == pytest.approx(FLOOR)
-    assert m.gmin_bound == pytest.approx(1e-18 * VDD)
+    assert m.power_w == pytest.approx(VDD * SUPPLY, rel=1e-6, abs=0)
+    assert m.floor == pytest.approx(FLOOR, rel=1e-6, abs=0)
+    assert m.gmin_bound == pytest.approx(1e-18 * VDD, rel=1e-6, abs=0)
     assert m.extra["dominant"] == ("XM1", "channel", 2e-12)      # gate a at 0.5 V: off
 
 
@@ -137,8 +137,8 @@ def test_written_value_is_the_op_where_the_transient_approaches_it():
     m = judge(t)
     assert m.written_from == "op"
     assert m.currents == CURRENTS
-    assert m.tran_currents["VPB"] == pytest.approx(1.01 * I_VPB)
-    assert m.tran_early["VPB"] == pytest.approx(1.04 * I_VPB)
+    assert m.tran_currents["VPB"] == pytest.approx(1.01 * I_VPB, rel=1e-6, abs=0)
+    assert m.tran_early["VPB"] == pytest.approx(1.04 * I_VPB, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("ratio, ok", [(0.49, True), (0.51, False)])
@@ -214,7 +214,7 @@ def test_fallback_writes_the_settled_transient_and_says_so():
     t = tran(currents={**shifted("VPB", 0.05 * I_VPB), "VGND": -SUPPLY - 0.05 * I_VPB})
     m = judge(t, op(note="op: Note: Transient op started"))
     assert m.written_from == "transient"
-    assert m.currents["VPB"] == pytest.approx(1.05 * I_VPB)
+    assert m.currents["VPB"] == pytest.approx(1.05 * I_VPB, rel=1e-6, abs=0)
     assert m.op_note == "op: Note: Transient op started"
     assert m.op_currents is None and "dominant" not in m.extra
 
@@ -256,13 +256,13 @@ def test_fallback_notes(line, note):
 
 # the floor
 def test_floor_relative_part():
-    assert measure.floor({"VPWR": 1e-12, "VPB": -3e-12, "VNB": 0.0, "VGND": 2e-12}) == pytest.approx(3e-15)
+    assert measure.floor({"VPWR": 1e-12, "VPB": -3e-12, "VNB": 0.0, "VGND": 2e-12}) == pytest.approx(3e-15, rel=1e-6, abs=0)
 
 
 def test_floor_absolute_part():
     assert THRESHOLDS["floor_amps"] == 1e-15
     assert measure.floor({"VPWR": 1e-14, "VPB": 0.0, "VNB": 0.0, "VGND": -1e-14}) == 1e-15
-    assert measure.floor({"VPWR": 1.01e-12, "VPB": 0.0, "VNB": 0.0, "VGND": -1.01e-12}) == pytest.approx(1.01e-15)
+    assert measure.floor({"VPWR": 1.01e-12, "VPB": 0.0, "VNB": 0.0, "VGND": -1.01e-12}) == pytest.approx(1.01e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("factor, ok", [(0.99, True), (1.01, False)])
@@ -313,10 +313,20 @@ def test_input_check_takes_the_largest_magnitude_of_either_sign(large, small):
 def test_gmin_bound_just_past(factor, ok):
     gmin = factor * 1e-3 * SUPPLY / VDD
     if ok:
-        assert judge(gmin=gmin).gmin_bound == pytest.approx(factor * 1e-3 * SUPPLY)
+        assert judge(gmin=gmin).gmin_bound == pytest.approx(factor * 1e-3 * SUPPLY, rel=1e-6, abs=0)
     else:
         with pytest.raises(RunFailure, match="gmin bound exceeded"):
             judge(gmin=gmin)
+
+
+def test_gmin_bound_counts_both_junctions():
+    # a pfet with its drain on q (1.7 V) and its source on the inner node n1 (0.4 V), bulk at
+    # VPB (1.8 V): |1.7 - 1.8| + |0.4 - 1.8| = 1.5 V; the drain junction alone would give 0.1 V
+    devices = [("XM2", "q", "a", "n1", "VPB", "sky130_fd_pr__pfet_01v8_hvt")]
+    volts = {"q": 1.7, "a": 0.0, "n1": 0.4, "vpb": 1.8}
+    assert measure.gmin_bound(1e-18, devices, volts) == pytest.approx(1.5e-18, rel=1e-12, abs=0)
+    swapped = [("XM2", "n1", "a", "q", "VPB", "sky130_fd_pr__pfet_01v8_hvt")]
+    assert measure.gmin_bound(1e-18, swapped, volts) == pytest.approx(1.5e-18, rel=1e-12, abs=0)
 
 
 def test_gmin_bound_unknown_node():

@@ -135,8 +135,8 @@ def test_nand2_1_dominant_device_against_one_device(sky130, nand2_a_and_b, tmp_p
     vals = ngspice_prints(tmp_path / "one_pfet.sp", ONE_PFET.format(models=sky130.models,
                                                                     options=spice.options_text()))
     assert (row["dominant_device"], row["dominant_mechanism"]) in {("X0", "GIDL"), ("X1", "GIDL")}
-    assert float(row["dominant_A"]) == pytest.approx(vals["gidl"], rel=0.01)
-    assert float(row["I_VPB_A"]) == pytest.approx(2 * vals["ibody"], rel=0.01)
+    assert float(row["dominant_A"]) == pytest.approx(vals["gidl"], rel=0.01, abs=0)
+    assert float(row["I_VPB_A"]) == pytest.approx(2 * vals["ibody"], rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("when, va, vb", [("A&B", 1.8, 1.8), ("!A&!B", 0, 0)])
@@ -151,7 +151,7 @@ def test_nand2_1_against_a_hand_deck(sky130, tt_run, tmp_path, when, va, vb):
                                                             va=va, vb=vb, options=spice.options_text()))
     assert vals["v(y)"] < 0.1 if when == "A&B" else vals["v(y)"] > 1.7       # the state meant
     assert row["written_from"] == "op"
-    assert float(row["power_W"]) == pytest.approx(vals["power"], rel=0.01)
+    assert float(row["power_W"]) == pytest.approx(vals["power"], rel=0.01, abs=0)
     floor = float(row["floor_A"])
     for pg, key in (("VPWR", "ivpwr"), ("VPB", "ivpb"), ("VNB", "ivnb"), ("VGND", "ivgnd")):
         assert measure.agrees(vals[key], float(row[f"I_{pg}_A"]), 0.01, floor), pg
@@ -177,7 +177,7 @@ def test_dfrtp_4_cleared_state_against_a_hand_deck(sky130, tt_run, tmp_path):
 def test_nand2_1_values_of_the_extraction(tt_run):
     # R33: from the kit's SPICE netlist !A&!B read 0.0587 pW, 77 % of it the default junction
     # current; the extraction reads 0.0177 pW (signoff's own extraction the same)
-    assert float(nand2_row(tt_run, "!A&!B")["power_W"]) == pytest.approx(0.0177e-12, rel=0.05)
+    assert float(nand2_row(tt_run, "!A&!B")["power_W"]) == pytest.approx(0.0177e-12, rel=0.05, abs=0)
     assert float(nand2_row(tt_run, "A&B")["power_W"]) > 1e-12         # a value, not the floor
 
 

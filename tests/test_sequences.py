@@ -43,7 +43,7 @@ def test_plan_starts_low_and_changes_one_input_per_step(models, enumerated):
         for a, b in zip(p.vectors, p.vectors[1:]):
             assert sum(x != y for x, y in zip(a, b)) == 1, (s.when, p.vectors)
         assert p.steps == len(p.vectors) - 1
-        assert p.end_time == pytest.approx(p.steps * STEP_S + RAMP_S)
+        assert p.end_time == pytest.approx(p.steps * STEP_S + RAMP_S, rel=1e-6, abs=0)
 
 
 def test_free_state_is_written_by_an_edge(models, enumerated):

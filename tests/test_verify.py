@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from leakwatch import cli, measure, verify
+from leakwatch import bank, cli, liberty, measure, verify
 from leakwatch.errors import InputError
 
 VDD = 1.8
@@ -38,7 +38,7 @@ def test_power_just_past_five_percent(factor, ok):
 def test_power_just_past_one_picowatt(factor, ok):
     # 15 pW: 5 % is 0.75 pW, so 1 pW bounds it, inside 10 % (1.5 pW)
     d = direct(1e-12, 15e-12 / VDD - 1e-12)
-    assert d.power_w == pytest.approx(15e-12)
+    assert d.power_w == pytest.approx(15e-12, rel=1e-6, abs=0)
     for sign in (1, -1):
         assert compare(d, power=d.power_w + sign * factor * 1e-12)["power"].passed is ok
 
@@ -63,6 +63,16 @@ def test_pin_just_past_one_picowatt_over_vdd(factor, ok):
     # VPWR 5 pA of a 108 pW state: 5 % is 0.25 pA, 1 pW / VDD 0.556 pA
     d = direct(5e-12, 55e-12)
     assert compare(d, VPWR=5e-12 + factor * 1e-12 / VDD)["VPWR"].passed is ok
+
+
+@pytest.mark.parametrize("factor, ok", [(0.99, True), (1.01, False)])
+def test_pin_of_a_fifteen_picowatt_state_just_past_ten_percent(factor, ok):
+    # 15 pW lies below the 20 pW cut, so VPWR (1 pA) is held to 10 % (0.1 pA) and not to
+    # 1 pW / VDD (0.556 pA), which a cut at 10 pW would allow
+    d = direct(1e-12, 15e-12 / VDD - 1e-12)
+    assert measure.floor(d.currents) < 0.1 * 0.1e-12
+    for sign in (1, -1):
+        assert compare(d, VPWR=1e-12 * (1 + sign * factor * 0.10))["VPWR"].passed is ok
 
 
 @pytest.mark.parametrize("factor, ok", [(0.99, True), (1.01, False)])
@@ -135,7 +145,7 @@ def test_weighted_mean_catches_a_cell_just_past(tt_run, tmp_path, capsys, factor
     path = tmp_path / "x.lib"
     path.write_text(bad)
     status, out, _err = run(capsys, "weighted-mean", "--lib", str(path))
-    assert status == 0 and figures(out)["misses"] == misses
+    assert status == (1 if misses else 0) and figures(out)["misses"] == misses
     if misses:
         assert "miss: dfrtp_4" in out
 
@@ -171,6 +181,13 @@ def test_verify_of_the_released_file(tt_run, tmp_path, capsys):
     assert got["worst_ratio"] < 0.1
 
 
+def test_verify_of_one_cell_simulates_that_cell_alone(tt_run, tmp_path, capsys):
+    status, out, _err = run(capsys, "verify", "--lib", str(tt_run["characterised"]), "--cell", "inv_1",
+                            "--build", str(tmp_path / "b"), "--jobs", "1")
+    assert status == 0 and figures(out)["compared"] == 5 * 2
+    assert [p.name for p in (tmp_path / "b" / "netlists").glob("*.spice")] == ["sky130_fd_sc_hd__inv_1.spice"]
+
+
 def test_verify_catches_an_inverted_pin(tt_run, tmp_path, capsys):
     # nand2_1's A&B and !A&B written under each other's when
     text = tt_run["released"].read_text()
@@ -180,7 +197,7 @@ def test_verify_catches_an_inverted_pin(tt_run, tmp_path, capsys):
     path.write_text(bad)
     status, out, _err = run(capsys, "verify", "--lib", str(path), "--build", str(tmp_path / "b"), "--jobs", "2")
     got = figures(out)
-    assert status == 0 and got["misses"] >= 4
+    assert status == 1 and got["misses"] >= 4
     assert re.search(r"^worst: nand2_1 (A&B|!A&B) ", out, re.M)
 
 
@@ -189,3 +206,57 @@ def test_nothing_compared_fails():
         verify.worst([])
     with pytest.raises(InputError):
         verify.worst_mean([])
+
+
+# ---------------------------------------------------------------- one when a state (R50)
+
+def doubled_nand2_1(text: str) -> str:
+    """nand2_1 with a `B&A` group of each kind, at a large value, placed before its `A&B` group."""
+    body = text.index('cell ("sky130_fd_sc_hd__nand2_1")')
+    for group in ("leakage_power", "leakage_current"):
+        m = re.compile(group + r' \(\) \{\s*when : "A&B";.*?\n        \}\n', re.S).search(text, body)
+        copy = m.group(0).replace('"A&B"', '"B&A"')
+        copy = re.sub(r"value : [-0-9.eE+]+;", "value : 0.5;", copy, count=1)
+        text = text[:m.start()] + copy + text[m.start():]
+    return text
+
+
+@pytest.mark.parametrize("command", ["verify", "weighted-mean", "kit-median"])
+def test_two_whens_of_one_state_fail_every_reader(tt_run, tmp_path, capsys, command):
+    path = tmp_path / "doubled.lib"
+    path.write_text(doubled_nand2_1(tt_run["characterised"].read_text()))
+    argv = {"verify": ["verify", "--lib", str(path), "--build", str(tmp_path / "b")],
+            "weighted-mean": ["weighted-mean", "--lib", str(path)],
+            "kit-median": ["kit-median", "--limit-pct", "25", "--characterised", str(path), "--released", str(path),
+                           "--results", str(tt_run["results"]), "--reports", str(tmp_path / "reports")]}[command]
+    status, out, err = run(capsys, *argv)
+    assert status == 2 and err.count("\n") == 1, err
+    assert "doubled.lib" in err and "nand2_1" in err and "'B&A'" in err and "'A&B'" in err
+    assert not (tmp_path / "b").exists() and not (tmp_path / "reports").exists()
+
+
+def test_two_whens_of_one_state_fail_the_bank(sky130, tt_run, tmp_path):
+    path = tmp_path / "doubled.lib"
+    path.write_text(doubled_nand2_1(tt_run["characterised"].read_text()))
+    netlist = tmp_path / "one.v"
+    netlist.write_text("module one (a, b, y);\n  input a, b;\n  output y;\n"
+                       "  sky130_fd_sc_hd__nand2_1 n0 (.A(a), .B(b), .Y(y));\nendmodule\n")
+    (tmp_path / "duties.txt").write_text("a 0.5\nb 0.5\n")
+    with pytest.raises(InputError, match=r"nand2_1 leakage_power when 'A&B' covers the state of when 'B&A' again"):
+        cli._bank_sums(sky130, netlist, bank.read_duties(tmp_path / "duties.txt"), liberty.read_library(path)[1], path)
+
+
+def test_a_state_without_its_groups_fails_every_reader(tt_run, tmp_path, capsys):
+    # nand2_1 without either group of A&B
+    text = tt_run["characterised"].read_text()
+    body = text.index('cell ("sky130_fd_sc_hd__nand2_1")')
+    for group in ("leakage_power", "leakage_current"):
+        m = re.compile(group + r' \(\) \{\s*when : "A&B";.*?\n        \}\n', re.S).search(text, body)
+        text = text[:m.start()] + text[m.end():]
+    path = tmp_path / "short.lib"
+    path.write_text(text)
+    for argv in (["weighted-mean", "--lib", str(path)], ["verify", "--lib", str(path), "--build", str(tmp_path / "b")]):
+        status, _out, err = run(capsys, *argv)
+        assert status == 2 and err.count("\n") == 1
+        assert "short.lib" in err and "nand2_1 has no leakage_power for the reachable state A&B" in err
+    assert not (tmp_path / "b").exists()

@@ -1,12 +1,14 @@
 from __future__ import annotations
 
+import os
 import re
+import shutil
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from leakwatch import boolexpr, cli, compare, liberty, measure, results, spice
+from leakwatch import boolexpr, cache, cli, compare, liberty, measure, results, spice
 from leakwatch.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,10 +59,18 @@ def test_state_value_is_vdd_times_vpwr_and_vpb(tt_run):
     row = table(tt_run, "dlxtn_2")["D&GATE_N&Q"]
     by_hand_nw = 1.8 * (float(row["I_VPWR_A"]) + float(row["I_VPB_A"])) / 1e-9
     assert value(tt_run["characterised"].read_text(), "leakage_power", "dlxtn_2", "D&GATE_N&Q") == \
-        pytest.approx(by_hand_nw, rel=1e-5)
-    # architecture §8.3, measured: VPWR 0.39 pA, VPB 4.39 pA
-    assert float(row["I_VPWR_A"]) == pytest.approx(0.38e-12, rel=0.1)
-    assert float(row["I_VPB_A"]) == pytest.approx(4.39e-12, rel=0.05)
+        pytest.approx(by_hand_nw, rel=1e-5, abs=0)
+    # architecture §8.3, measured: VPB 4.39 pA
+    assert float(row["I_VPB_A"]) == pytest.approx(4.39e-12, rel=0.05, abs=0)
+
+
+# Until pytest.approx was given abs=0 this check passed on anything within 1 pA. It reads
+# 0.300 pA on the extracted layout against the architecture's 0.39 pA, which §8.3 took before
+# the extraction (R33); it stays as a listed miss (signoff/pending).
+@pytest.mark.xfail(strict=True, reason="VPWR 0.300 pA on the extracted layout, 0.39 pA in the architecture's §8.3")
+def test_dlxtn_2_vpwr_against_the_architecture_figure(tt_run):
+    row = table(tt_run, "dlxtn_2")["D&GATE_N&Q"]
+    assert float(row["I_VPWR_A"]) == pytest.approx(0.38e-12, rel=0.1, abs=0)
 
 
 def test_pg_currents_keep_sign_and_unit(tt_run):
@@ -70,7 +80,7 @@ def test_pg_currents_keep_sign_and_unit(tt_run):
     pins = dict(re.findall(r'pg_current \("(\w+)"\) \{\s*value : ([-0-9.eE+]+);', m.group(1)))
     row = table(tt_run, "dlxtn_2")["D&GATE_N&Q"]
     for pg in ("VPWR", "VPB", "VNB", "VGND"):
-        assert float(pins[pg]) * 1e-3 == pytest.approx(float(row[f"I_{pg}_A"]), rel=1e-5), pg   # mA
+        assert float(pins[pg]) * 1e-3 == pytest.approx(float(row[f"I_{pg}_A"]), rel=1e-5, abs=0), pg   # mA
     assert float(pins["VPB"]) > 10 * float(pins["VPWR"]) > 0      # into the cell from the n-well
     assert float(pins["VGND"]) < 0                               # out through ground
     assert abs(sum(float(v) for v in pins.values())) < 1e-3 * abs(float(pins["VGND"]))
@@ -96,7 +106,7 @@ def test_cell_leakage_power_by_hand(tt_run):
         (p["!D&GATE_N&!Q"] + p["!D&GATE_N&Q"] + p["D&GATE_N&!Q"] + p["D&GATE_N&Q"]) / 8
     body = text[text.index('cell ("sky130_fd_sc_hd__dlxtn_2")'):]
     clp = float(re.search(r"cell_leakage_power : ([-0-9.eE+]+);", body).group(1))
-    assert clp == pytest.approx(by_hand, rel=1e-5)
+    assert clp == pytest.approx(by_hand, rel=1e-5, abs=0)
 
 
 def test_options_equal_the_signoff_configuration():
@@ -229,6 +239,27 @@ def test_kit_median_counts_a_released_cell_a_thousand_times_too_high(tt_run, tmp
     assert figures(capsys.readouterr().out)["released_over_limit"] == 1
 
 
+def test_kit_median_counts_from_the_released_file_alone(tt_run, tmp_path, capsys, shipped_tt, models, enumerated):
+    # dlxtn_2 copied into the released file with every state at 1.1 times the kit's value: 10 %
+    # there, while the untouched characterised file still holds it at its measured 34 % (R51)
+    text = tt_run["characterised"].read_text()
+    start = text.index('    cell ("sky130_fd_sc_hd__dlxtn_2")')
+    end = text.index('    cell ("', start + 10)
+    reachable = enumerated["dlxtn_2"][0]
+    written = {s.id: value(text, "leakage_power", "dlxtn_2", s.when) * 1e-9 for s in reachable}
+    kit = {e.when: e.kit_w for e in compare.kit_median(models["dlxtn_2"], reachable, written,
+                                                       shipped_tt.cells["dlxtn_2"], "1nW").errors}
+    cell = re.sub(r'(leakage_power \(\) \{\s*when : "([^"]+)";\s*related_pg_pin : "VPWR";\s*value : )([-0-9.eE+]+);',
+                  lambda m: f"{m.group(1)}{kit[m.group(2)] * 1.1 / 1e-9:.6g};", text[start:end])
+    assert cell.count("value : ") > len(kit) and cell != text[start:end]
+    rel = tt_run["released"].read_text()
+    into = tmp_path / "released_into.lib"
+    into.write_text(rel[:rel.rindex("}")] + cell + "}\n")
+    assert kit_median(tt_run, tmp_path, into) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["released_over_limit"] == 0 and got["dlxtn_2_median_pct"] > 25
+
+
 def test_kit_median_of_one_state_by_hand(tt_run, shipped_tt, models, enumerated):
     # D&GATE_N&!Q against the kit's group of the same `when`, 0.0096093 nW (architecture §9:
     # 9.61 pW against some 15.2 pW here)
@@ -238,8 +269,8 @@ def test_kit_median_of_one_state_by_hand(tt_run, shipped_tt, models, enumerated)
     cm = compare.kit_median(models["dlxtn_2"], reachable, {s.id: written[s.when] for s in reachable},
                             shipped_tt.cells["dlxtn_2"], "1nW")
     err = next(e for e in cm.errors if e.when == "D&GATE_N&!Q")
-    assert err.kit_when == "D&GATE_N&!Q" and err.kit_w == pytest.approx(9.6093e-12)
-    assert err.rel == pytest.approx(written["D&GATE_N&!Q"] / 9.6093e-12 - 1, rel=1e-9)
+    assert err.kit_when == "D&GATE_N&!Q" and err.kit_w == pytest.approx(9.6093e-12, rel=1e-6, abs=0)
+    assert err.rel == pytest.approx(written["D&GATE_N&!Q"] / 9.6093e-12 - 1, rel=1e-9, abs=0)
     assert 0.4 < err.rel < 0.7
     # the forced states match the kit's strings that name Q too
     assert next(e for e in cm.errors if e.when == "!D&!GATE_N").kit_when == "!D&!GATE_N&!Q"
@@ -254,7 +285,7 @@ def test_unit_is_read_from_the_file(tt_run, tmp_path):
     other.write_text(text)
     _, a = liberty.read_library(tt_run["characterised"])
     _, b = liberty.read_library(other)
-    assert b["dlxtn_2"].power["D&GATE_N&Q"] == pytest.approx(a["dlxtn_2"].power["D&GATE_N&Q"] / 1000)
+    assert b["dlxtn_2"].power["D&GATE_N&Q"] == pytest.approx(a["dlxtn_2"].power["D&GATE_N&Q"] / 1000, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", ['"1 nW"x', "nW", '"1kW"', ""])
@@ -303,8 +334,8 @@ def test_run_of_one_cell_keeps_the_others_in_the_file(fake_characterize, tmp_pat
     path = tmp_path / "lib" / "characterised" / cli.lib_name(TT)
     assert cells_in(path) == ALL
     _h, read = liberty.read_library(path)
-    assert read["inv_1"].power["A"] == pytest.approx(3.0 * 10.46e-12, rel=1e-3)      # refreshed
-    assert read["nand2_1"].power["A&B"] == pytest.approx(2.0 * 7.942e-12, rel=1e-3)  # kept
+    assert read["inv_1"].power["A"] == pytest.approx(3.0 * 10.46e-12, rel=1e-3, abs=0)      # refreshed
+    assert read["nand2_1"].power["A&B"] == pytest.approx(2.0 * 7.942e-12, rel=1e-3, abs=0)  # kept
 
 
 def test_run_of_one_cell_in_a_new_folder_writes_no_file(fake_characterize, tmp_path, capsys):
@@ -333,6 +364,67 @@ def test_stale_table_stops_the_file(fake_characterize, tmp_path, capsys):
     assert lib.read_text() == before
 
 
+def copied_kit(tmp_path: Path) -> Path:
+    """$PDK_ROOT for a kit whose libs.tech/combined is a copy, everything else linked to the
+    installed kit; nothing is written under the installed kit."""
+    real = Path(os.environ["PDK_ROOT"]) / "sky130A"
+    root = tmp_path / "pdk"
+    for part in real.iterdir():
+        if part.name != "libs.tech":
+            (root / "sky130A").mkdir(parents=True, exist_ok=True)
+            (root / "sky130A" / part.name).symlink_to(part)
+    for part in (real / "libs.tech").iterdir():
+        dest = root / "sky130A" / "libs.tech" / part.name
+        dest.parent.mkdir(parents=True, exist_ok=True)
+        if part.name == "combined":
+            shutil.copytree(part, dest, symlinks=True)
+        else:
+            dest.symlink_to(part)
+    return root
+
+
+NFET_VTH0 = ".param sw_vth0_sky130_fd_pr__nfet_01v8 = {0.0+corner_factor*0.0}"
+
+
+@pytest.mark.parametrize("change, key", [
+    ("none", None),
+    ("model", "models_sha256"),          # one parameter of a file that the tt section includes
+    ("spinit", "spinit_sha256"),
+    ("ngspice", "ngspice_sha256"),
+])
+def test_model_spinit_or_ngspice_change_makes_the_other_tables_stale(fake_characterize, tmp_path, monkeypatch,
+                                                                     capsys, change, key):
+    fake_characterize.update({"dlxtn_2": 1.5, "dfrtp_4": 2.0, "inv_1": 1.0, "nand2_1": 2.0})
+    assert cli.main(characterize(tmp_path)) == 0
+    lib = tmp_path / "lib" / "characterised" / cli.lib_name(TT)
+    before = lib.read_text()
+    assert "models_sha256" in before and "spinit_sha256" in before and "ngspice_sha256" in before
+
+    pdk = copied_kit(tmp_path)
+    combined = pdk / "sky130A" / "libs.tech" / "combined"
+    if change == "model":
+        params = combined / "continuous" / "parameters_fet_tt.spice"
+        assert params.read_text().count(NFET_VTH0) == 1
+        params.write_text(params.read_text().replace(NFET_VTH0, NFET_VTH0.replace("{0.0+", "{0.01+")))
+    elif change == "spinit":
+        (combined / "spinit").write_text((combined / "spinit").read_text() + "* one more line\n")
+    elif change == "ngspice":
+        monkeypatch.setattr(cache, "ngspice_version", lambda: "ngspice-99 : a newer build")
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
+    capsys.readouterr()
+    status = cli.main(characterize(tmp_path, "--cell", "inv_1"))
+    out = capsys.readouterr().out
+    if key is None:                      # the same files elsewhere: every table current
+        assert status == 0 and "stale" not in out
+        return
+    assert status == 1
+    for cell in ALL - {"inv_1"}:
+        assert f"{cell} at {TT} stale ({key})" in out, cell
+    assert f"inv_1 at {TT} stale" not in out
+    assert last_line(out).startswith("not written: inv_1")
+    assert lib.read_text() == before
+
+
 def test_failing_requested_cell_exits_1_and_is_named_last(fake_characterize, tmp_path, capsys):
     fake_characterize.update({"dlxtn_2": 1.5, "dfrtp_4": 2.0, "inv_1": 1.0, "nand2_1": 2.0})
     fake_characterize.failing.add(("nand2_1", "ss_n40C_1v28"))
@@ -354,8 +446,8 @@ def test_probability_reaches_the_written_cell_leakage_power(fake_characterize, t
         0.225 * (p["!D&GATE_N&!Q"] + p["!D&GATE_N&Q"] + p["D&GATE_N&!Q"] + p["D&GATE_N&Q"])
     body = text[text.index('cell ("sky130_fd_sc_hd__dlxtn_2")'):]
     clp = float(re.search(r"cell_leakage_power : ([-0-9.eE+]+);", body).group(1))
-    assert clp == pytest.approx(by_hand, rel=1e-5)
-    assert clp != pytest.approx(sum(p.values()) / 6, rel=1e-3)          # not the default weights
+    assert clp == pytest.approx(by_hand, rel=1e-5, abs=0)
+    assert clp != pytest.approx(sum(p.values()) / 6, rel=1e-3, abs=0)          # not the default weights
     assert "input probabilities of sky130_fd_sc_hd__dlxtn_2: GATE_N=0.9" in text
 
 
@@ -392,8 +484,19 @@ def test_kit_median_checks_the_whole_file_before_a_report(tt_run, tmp_path, caps
     assert not (tmp_path / "r").exists()
 
 
+def test_table_of_an_older_stamp_is_stale_not_garbled(tt_run, tmp_path):
+    # a table written before the stamp named the models, spinit and ngspice
+    text = (tt_run["results"] / "dlxtn_2.csv").read_text()
+    old = re.sub(r"^# (models_sha256|spinit_sha256|ngspice_sha256): .*\n", "", text, flags=re.M)
+    assert old.count("\n") == text.count("\n") - 3
+    path = tmp_path / "dlxtn_2.csv"
+    path.write_text(old)
+    now = results.read_table(tt_run["results"] / "dlxtn_2.csv").made_from
+    assert results.read_table(path).stale(now) == ["models_sha256", "spinit_sha256", "ngspice_sha256"]
+
+
 @pytest.mark.parametrize("cut, match", [
-    (lambda t: re.sub(r"^# options: .*\n", "", t, flags=re.M), "stamp lacks options"),
+    (lambda t: re.sub(r"^# probabilities:.*\n", "", t, flags=re.M), "stamp lacks probabilities"),
     (lambda t: t.replace(",written_from,", ",written,", 1), "columns"),
     (lambda t: re.sub(r"^(dlxtn_2,tt_025C_1v80,s11_1,.*),[^,]*$", r"\1", t, count=1, flags=re.M), "a row of"),
 ])
@@ -407,15 +510,51 @@ def test_garbled_state_table_is_bad_input(tt_run, tmp_path, cut, match):
         results.read_table(path)
 
 
-def test_weighted_mean_uses_the_probabilities_it_is_given(fake_characterize, tmp_path, capsys):
-    # dlxtn_2 written with P(GATE_N) = 0.9: the check agrees only when told the same
+def test_weighted_mean_reads_each_cells_probabilities_from_the_file(fake_characterize, tmp_path, capsys):
+    # inv_1's A at 0.2, which nand2_1 also has: nand2_1 keeps 0.5 on both inputs (R54)
     fake_characterize.update({"dlxtn_2": 1.5, "dfrtp_4": 2.0, "inv_1": 1.0, "nand2_1": 2.0})
     assert cli.main(characterize(tmp_path)) == 0
-    assert cli.main(characterize(tmp_path, "--cell", "dlxtn_2", "--probability", "GATE_N=0.9")) == 0
-    lib = str(tmp_path / "lib" / "characterised" / cli.lib_name(TT))
+    assert cli.main(characterize(tmp_path, "--cell", "inv_1", "--probability", "inv_1:A=0.2")) == 0
+    path = tmp_path / "lib" / "characterised" / cli.lib_name(TT)
+    text = path.read_text()
+    assert "input probabilities of sky130_fd_sc_hd__inv_1: A=0.2" in text
+    assert "input probabilities of sky130_fd_sc_hd__nand2_1" not in text
+    _h, read = liberty.read_library(path)
+    inv, nand = read["inv_1"], read["nand2_1"]
+    assert inv.cell_leakage_power == pytest.approx(0.2 * inv.power["A"] + 0.8 * inv.power["!A"], rel=1e-5, abs=0)
+    assert nand.cell_leakage_power == pytest.approx(sum(nand.power.values()) / 4, rel=1e-5, abs=0)
     capsys.readouterr()
-    assert cli.main(["weighted-mean", "--lib", lib, "--probability", "GATE_N=0.9"]) == 0
+    assert cli.main(["weighted-mean", "--lib", str(path)]) == 0
     assert figures(capsys.readouterr().out)["misses"] == 0
-    assert cli.main(["weighted-mean", "--lib", lib]) == 0
+
+    # the same file without its probability line: inv_1 misses, and the status says so
+    bare = tmp_path / "bare.lib"
+    bare.write_text(text.replace("input probabilities of sky130_fd_sc_hd__inv_1: A=0.2", ""))
+    assert cli.main(["weighted-mean", "--lib", str(bare)]) == 1
     out = capsys.readouterr().out
-    assert figures(out)["misses"] == 1 and "miss: dlxtn_2" in out
+    assert figures(out)["misses"] == 1 and "miss: inv_1" in out
+
+
+def test_a_bare_probability_reaches_every_cell_with_the_pin(fake_characterize, tmp_path):
+    fake_characterize.update({"dlxtn_2": 1.5, "dfrtp_4": 2.0, "inv_1": 1.0, "nand2_1": 2.0})
+    assert cli.main(characterize(tmp_path)) == 0
+    assert cli.main(characterize(tmp_path, "--cell", "inv_1", "--cell", "nand2_1", "--probability", "A=0.2",
+                                 "--probability", "nand2_1:B=0.9")) == 0
+    text = (tmp_path / "lib" / "characterised" / cli.lib_name(TT)).read_text()
+    assert "input probabilities of sky130_fd_sc_hd__inv_1: A=0.2" in text
+    assert "input probabilities of sky130_fd_sc_hd__nand2_1: A=0.2, B=0.9" in text
+
+
+@pytest.mark.parametrize("line", ["input probabilities of sky130_fd_sc_hd__inv_1: A=1.2",
+                                  "input probabilities of sky130_fd_sc_hd__inv_1: A0.2",
+                                  "input probabilities of sky130_fd_sc_hd__inv_1 A=0.2",
+                                  "input probabilities of sky130_fd_sc_hd__inv_1: Z=0.2",
+                                  "input probabilities of sky130_fd_sc_hd__dfbbp_1: D=0.2"])
+def test_garbled_probability_line_fails_the_weighted_mean(tt_run, tmp_path, capsys, line):
+    text = tt_run["released"].read_text()
+    path = tmp_path / "bad.lib"
+    assert text.count("\n*/\nlibrary (") == 1
+    path.write_text(text.replace("\n*/\nlibrary (", f"\n   {line}\n*/\nlibrary (", 1))
+    assert cli.main(["weighted-mean", "--lib", str(path)]) == 2
+    err = capsys.readouterr().err
+    assert "bad.lib" in err and err.count("\n") == 1
