@@ -325,7 +325,7 @@ def verify_command(args, argv) -> int:
     print(f"compared = {len(comparisons)}")
     print(f"worst_ratio = {top.ratio:.4g}")
     print(f"misses = {len(misses)}")
-    return 1 if misses else 0
+    return 1 if misses and not args.bench else 0
 
 
 def weighted_mean_command(args, argv) -> int:
@@ -348,7 +348,7 @@ def weighted_mean_command(args, argv) -> int:
     print(f"worst: {top.cell}: cell_leakage_power {top.written:.6g} W, weighted sum {top.recomputed:.6g} W")
     print(f"worst_pct = {100 * top.relative:.4g}")
     print(f"misses = {len(misses)}")
-    return 1 if misses else 0
+    return 1 if misses and not args.bench else 0
 
 
 # ---------------------------------------------------------------- OpenSTA bank
@@ -447,6 +447,11 @@ def _positive(kind):
     return parse
 
 
+# signoff takes a bench that exits other than 0 as one that gave no figure, so a bench run
+# exits 0 on a miss and leaves the verdict to the figure it prints.
+BENCH_HELP = "exit 0 on a miss, for a signoff bench that judges the printed figures (default: exit 1 on a miss)"
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     ap = _Parser(prog="leakwatch", description="Per-state leakage of sky130 hd cells in ngspice, written as Liberty.")
@@ -478,9 +483,11 @@ def main(argv: list[str] | None = None) -> int:
     ve.add_argument("--jobs", type=_positive(int), default=None, help="workers (default: one a core)")
     ve.add_argument("--build", default="build/verify")
     ve.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    ve.add_argument("--bench", action="store_true", help=BENCH_HELP)
     wm = sub.add_parser("weighted-mean", help="cell_leakage_power against the weighted sum of the file's states")
     wm.add_argument("--lib", default=CHARACTERISED_TT)
     wm.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    wm.add_argument("--bench", action="store_true", help=BENCH_HELP)
     bk = sub.add_parser("bank", help="OpenSTA's leakage of the register bank against the project's own sum")
     bk.add_argument("--duties", default="sta/bank_duties.txt")
     bk.add_argument("--icg-duties", default="sta/icg_duties.txt")

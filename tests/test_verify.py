@@ -148,6 +148,9 @@ def test_weighted_mean_catches_a_cell_just_past(tt_run, tmp_path, capsys, factor
     assert status == (1 if misses else 0) and figures(out)["misses"] == misses
     if misses:
         assert "miss: dfrtp_4" in out
+    # as a signoff bench it prints the same figures and leaves the verdict to them
+    status, out, _err = run(capsys, "weighted-mean", "--bench", "--lib", str(path))
+    assert status == 0 and figures(out)["misses"] == misses
 
 
 @pytest.mark.parametrize("edit, name", [
