@@ -11,18 +11,20 @@ review's figures, its severity, the fix in the architecture, and the test or run
 it, or the row on ``signoff/pending`` that will bring it.
 
 The project stands in step 5 of the build order (*everystate_leakwatch — architecture*,
-revision 5, §1), with the repairs of R49 to R58 made and the corners not yet begun. All eight
-cells are simulated at tt_025C_1v80 on the kit's layout as extracted by Magic, with the
-per-block cache, ``leakwatch bench``, checks 9.3 and 9.4, faults 1 to 3 and the OpenSTA
-bank. R48, R56, R60 and R62 to R66 come with the next issue, *Every shipped corner in CI:
-one section of the model library, an op deck per state, one session per cell and section,
-the options study*, called the corners issue below.
+revision 5, §1), with the repairs of R49 to R58 made and step 5(a) built by the issue *Every
+shipped corner in CI: one section of the model library, an op deck per state, one session per
+cell and section, the options study*, called the corners issue below. All eight cells are
+simulated at the 16 shipped corners on the kit's layout as extracted by Magic. Every deck
+loads a copy of its model section, each state has an op deck of its own, and the build has
+the per-block cache, ``leakwatch bench``, the options study, ``leakwatch write``, checks 9.3
+and 9.4, faults 1 to 3 and the OpenSTA bank. The corners issue brought the fixes of R48, R56,
+R59, R60 and R62 to R67.
 
 Each row cites the architecture revision where its fix was written: revision 3 for R1 to
 R32, revision 4 for R33 to R47 and revision 5 for R48 to R67. Where a later finding changes an
 earlier fix, the earlier row describes the code as it stands. Revision 5 gives each state an
 op deck of its own (R56) in place of the shared op decks of R14, R24, R34 and R44, and widens
-R39's box of direct runs to 125 C (R65), both with the corners issue.
+R39's box of direct runs to 125 C (R65). Both are built, and those rows describe them.
 
 .. list-table:: Findings R1 to R32
    :header-rows: 1
@@ -67,13 +69,10 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
      - The step and ramp are built and tested by
        ``tests/test_sequences.py::test_steps_and_ramp_are_the_architecture_figures``.
 
-       At ss_n40C_1v28 the report *leakwatch bench* wrote every state of edfxtp_1,
-       dlxtn_2, sdlclkp_1 and dfrtp_4. In ``leakwatch characterize --corner ss_n40C_1v28
-       --cell dfbbp_1 --cell sdfxtp_1`` every state of those two reached its target, and 4
-       dfbbp_1 states and 3 sdfxtp_1 states then failed the KCL check
-       (``unbuilt:corner:ss_n40C_1v28``).
-
-       not yet: that corner's files come with the corner.
+       In ``leakwatch characterize`` over all 16 shipped corners no state failed as
+       not reached, at any corner (the state tables under ``build/results/``). The states
+       that fail at -40 C fail Kirchhoff's law, settle nowhere or stop in ngspice, each named
+       on its ``present`` row of ``signoff/pending`` (R60, R63).
    * - R3
      - sdfxtp_1 and edfxtp_1 power up with Q chosen by the initial operating point, and a
        planner that starts from Q=0 plans no capturing edge for 12 states.
@@ -136,7 +135,10 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
      - The bound per state is built and tested by
        ``tests/test_measure.py::test_gmin_bound_just_past``.
 
-       not yet: the study's table comes with the gmin study (``unbuilt:gmin_study``).
+       The study is built as ``leakwatch options-study`` (R60). With gmin 1e-20 S the ring
+       cells meet the bound at every corner but nand2_1 at ss_n40C_1v44 and ss_n40C_1v76,
+       whose ``present`` rows name the states (report *Options probes* and the run of all 16
+       corners).
    * - R7
      - Fault 4 doubles one of the four fingers of dfrtp_4's Q pull-down, which moves the
        state by 1 to 2 %, inside the 5 % band of the watch.
@@ -163,8 +165,9 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
        ``tests/test_cache.py::test_changed_threshold_runs_again``. Since R55 an entry that
        does not parse is a miss that runs again, not a failure
        (``tests/test_cache.py::test_unreadable_entry_is_a_miss_that_runs_again_and_is_replaced``),
-       and since R52 a run killed from outside keeps the entries of every op deck that had
-       ended (``tests/test_killed_run.py``).
+       and since R52 a run killed from outside keeps the entries of every state whose op deck
+       had ended (``tests/test_killed_run.py``). Since R56 an entry's ops come from its
+       state's own op deck, so an entry does not depend on which other blocks ran beside it.
    * - R9
      - The watch sample costs about 15 min on 2 cores and runs four times per CI run.
      - wasted budget
@@ -181,13 +184,13 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
      - ``leakwatch bench`` measures each cell at tt_025C_1v80 and ss_n40C_1v28, budgets
        rest on the largest cells, and sessions hold at most 120 states (the architecture,
        revision 3, §7.1 and §16).
-     - The report *leakwatch bench* (``reports/bench.md``, made by ``leakwatch bench --jobs
-       2`` on two cores) measures the eight built cells at tt_025C_1v80 and ss_n40C_1v28.
-       A looped dfrtp_4 state costs 0.50 s of one core at tt and 0.58 s at ss, its one
-       model load included, and a fresh ngspice process per state 5.9 s and 9.3 s. With
-       the ops, dfrtp_4 runs 0.84 states per core-second at tt and 0.086 at ss, where most
-       of its ops fall back and run again alone (R44); the slowest cell is dfbbp_1, 10.2 s
-       a state at tt and 13.5 s at ss, whose ops fall back at tt too.
+     - The report *leakwatch bench* (made by ``leakwatch bench --jobs 2`` on two cores)
+       measures the eight cells at tt_025C_1v80 and ss_n40C_1v28, each loading a copy of its
+       model section. A looped dfrtp_4 state
+       costs 0.13 s of one core at tt and 0.27 s at ss, its share of the model load included,
+       and a fresh ngspice process per state 0.49 s and 0.68 s. With the ops, the cells run
+       1.34 to 2.23 states per core-second at tt and 0.91 to 1.69 at ss. The slowest is
+       dfrtp_4 at ss, 1.1 s a state.
    * - R11
      - Check 9.2 pays a model load at each of 520 points, about 28 min on 2 cores.
      - wasted budget
@@ -201,12 +204,11 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
      - Keys per block as in R8, with each session assembled from the blocks not yet cached
        (the architecture, revision 3, §7.5).
      - ``tests/test_cache.py::test_one_more_corner_runs_only_that_corners_states`` and
-       ``tests/test_cache.py::test_second_run_reads_every_block_and_runs_nothing``. The op
-       deck runs per cell and corner with up to 16 instances, each seeded from its own
-       block's transient. An op solved beside other instances differs by up to 1.4e-4 from
-       the same op solved alone (R56), so an entry's op still depends on what the cache
-       held. The op deck per state, looping over its section's corners, comes with
-       the corners issue.
+       ``tests/test_cache.py::test_second_run_reads_every_block_and_runs_nothing``. Since R56
+       each state has an op deck of its own per section, looping over the corners that the
+       run asks for, each seeded from its own block's transient, so an entry's op no longer
+       depends on what the cache held
+       (``tests/test_sessions.py::test_state_value_does_not_depend_on_what_the_cache_held``).
    * - R13
      - dlxtn_2 misses its kit median and leaves the tt file that the bank maps from, and
        the bank's gate then fails although the characterisation is correct.
@@ -226,10 +228,10 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
      - An inner node with a 10 s time constant barely moves within a short hold, and the
        slope test alone passes the unsettled state.
      - wrong figure shipped
-     - After the transient a seeded op deck, one per (cell, section) since R24, must hold
+     - After the transient a seeded op deck, since R56 one per state and section, must hold
        the stored state and every pg current within 0.1 %, or the hold grows. The seed is
-       explicit, because ``op`` in the loop's session does not start from the transient
-       (the architecture, revision 3, §7.2).
+       explicit, because ``op`` in the loop's session does not start from the transient (the
+       architecture, revision 3, §7.2).
      - Since revision 4 (R36) the seeded op is the written value where it is confirmed, and
        the transient must approach it.
        ``tests/test_measure.py::test_r14_transient_stopped_short_writes_the_op_it_approaches``
@@ -344,18 +346,23 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
        first hold is too short at -40 C.
      - wasted budget
      - The hold starts at 10 s and can grow once to 100 s, the most that the 100 ps ramps
-       allow. One op deck per (cell, section) loops over the section's corners, 40 loads
-       for the grid (the architecture, revision 3, §7.2 and §16).
-     - Met for the eight built cells. In the report *leakwatch bench* (``leakwatch bench
-       --jobs 2``) no state of any of them needed the 100 s hold at tt_025C_1v80 or at
-       ss_n40C_1v28, and the op deck of each cell and corner loads the
-       models once for all its states
-       (``tests/test_dfrtp_4.py::test_r24_one_op_session_solves_every_state``). The holds
-       are ``measure.HOLDS``, asserted in
+       allow. One op deck per (cell, section) loops over the section's corners, 40 loads for
+       the grid (the architecture, revision 3, §7.2 and §16). Since R56 the op deck is one
+       per (state, section), still looping over the section's corners.
+     - Met for the eight built cells. In the report *leakwatch bench*
+       (``leakwatch bench --jobs 2``) no state needed the 100 s hold at tt_025C_1v80 or at
+       ss_n40C_1v28. In ``leakwatch characterize`` over all 16 corners seven states
+       took it, all at -40 C (the ``hold_s`` column of the state tables). Each state's op
+       deck loads its section once and moves one instance between corners by ``alterparam``
+       and ``reset``
+       (``tests/test_dfrtp_4.py::test_r56_op_deck_holds_one_instance_and_moves_it_between_corners``),
+       and each dfrtp_4 state at tt is solved in one op session of its own
+       (``tests/test_dfrtp_4.py::test_r56_one_op_session_a_state_solves_it``). The holds are
+       ``measure.HOLDS``, asserted in
        ``tests/test_measure.py::test_thresholds_are_finite_and_positive``.
 
-       not yet: the op sweep over a section's corners in one session comes with the
-       training grid (``unbuilt:training_grid``).
+       not yet: the op sweep over the training grid comes with the training grid
+       (``unbuilt:training_grid``).
    * - R25
      - With ngspice's default trapezoidal rule the long hold rings five orders above the
        state's current while KCL still closes, and ngspice runs at 27 C unless a deck says
@@ -418,14 +425,12 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
      - wasted budget
      - The budget is corrected to about 77 min of one core (the architecture, revision 3,
        §16).
-     - The report *leakwatch bench* (``leakwatch bench --jobs 2``) measures the -40 C
-       writes at ss_n40C_1v28: a looped state of the six sequential cells costs 0.40 to
-       0.98 s of one core there, its model load included (0.38 to 1.2 s at tt), but with
-       the ops 7.9 to 13.5 s (1.0 to 10.2 s at tt), since most cold ops of the flops
-       fall back and run again alone (R44). In ``leakwatch characterize --corner
-       ss_n40C_1v28 --cell dfbbp_1 --cell sdfxtp_1`` the ops of all 16 written dfbbp_1
-       states and of 26 of the 29 written sdfxtp_1 states fell back, and those states
-       were written from their settled transients.
+     - The report *leakwatch bench* (``leakwatch bench --jobs 2``) measures the -40 C writes
+       at ss_n40C_1v28: a looped state of the six sequential cells costs 0.14 to 0.39 s of
+       one core there, its share of the model load included (0.08 to 0.13 s at tt), and with
+       the ops 0.69 to 1.1 s (0.45 to 0.60 s at tt). In ``leakwatch characterize``
+       over all 16 corners, 45 to 87 of the 104 states of each corner at -40 C were written
+       from their settled transients, because Newton did not solve their ops from the seed.
 
        not yet: the budget over the grid, recounted with these figures, comes with the
        training grid (``unbuilt:training_grid``).
@@ -460,7 +465,7 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
        ``parasitics = "c"`` (the architecture, revision 4, §3 and §15).
      - ``tests/test_extract.py`` (all eight cells pass the check, each with every ``ad``,
        ``as``, ``pd`` and ``ps`` above zero);
-       ``tests/test_second_route.py::test_nand2_1_values_of_the_extraction`` (0.0176 pW,
+       ``tests/test_second_route.py::test_nand2_1_values_of_the_extraction`` (0.01752 pW,
        the review's 0.0177 pW within 5 %) and
        ``tests/test_second_route.py::test_inv_1_off_nfet_at_minus_40_c`` (inv_1 ``!A``
        below 1 fA on VPWR at ss_n40C_1v28 and tt_n40C_1v80). Both signoff runs of
@@ -470,17 +475,20 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
        stepping or "Transient op", which ignores the seed, and a first probe took the
        fallback for the answer.
      - wrong figure shipped
-     - Every op log is read. A fallback note means the seed was not used, the value is
-       never written or compared, and each instance of that deck runs again alone. A
-       second op at a tenth of reltol and vntol must be solved from the seed too (the
-       architecture, revision 4, §7.2 and §7.4).
+     - Every op log is read. A fallback note or an error after an op's marker means that
+       Newton did not solve that point from the seed, and the value is never written or
+       compared. A second op at a tenth of reltol and vntol must be solved from the seed too.
+       Since R48 the op decks do no gmin or source stepping and no transient op
+       (``gminsteps=0 srcsteps=0`` and ``optran 1 0 0 0 0 0``), so such a point prints
+       ngspice's error, and since R56 and R62 it voids that corner's op of that state alone
+       (the architecture, revision 4, §7.2 and §7.4, and revision 5, §7.2).
      - ``tests/test_measure.py::test_fallback_notes``,
-       ``tests/test_measure.py::test_r34_r44_fallback_in_a_shared_op_deck_voids_every_instance``
-       (a recorded dlxtn_2 op log at ss_n40C_1v28 with "Transient op"),
+       ``tests/test_measure.py::test_r62_fallback_at_the_middle_corner_voids_that_corner_alone``
+       (a recorded dlxtn_2 op deck over three ss corners whose middle corner prints the
+       error), ``tests/test_measure.py::test_each_state_has_an_op_deck_of_its_own`` and
        ``tests/test_measure.py::test_tightened_op_just_past_a_tenth_of_a_percent``.
 
-       not yet: the options study of all four tolerances at the coldest points comes with
-       the gmin study (``unbuilt:gmin_study``).
+       The options study of the four tolerances and ``itl1`` is built (R60).
    * - R35
      - A floor of 2e-16 A lies below what the solver leaves unbalanced over the four pg
        pins of a cold state, so KCL fails there.
@@ -491,8 +499,10 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
        ``tests/test_measure.py::test_kcl_absolute_floor`` and
        ``tests/test_second_route.py::test_pin_without_a_path_stays_below_the_floor``.
 
-       not yet: KCL on a recorded ss_n40C_1v28 op of every state comes with that corner
-       (``unbuilt:corner:ss_n40C_1v28``).
+       Since R60 the sum counts the inputs too. In ``leakwatch characterize`` over
+       all 16 corners Kirchhoff's law still fails in states written from settled transients
+       at -40 C, by 1.03 to 3.03 fA against the 1 fA floor, each named on its ``present`` row
+       of ``signoff/pending``. The floor is not raised.
    * - R36
      - The slope test's 1 µV bound is ngspice's own default vntol, and states whose
        currents had settled needed the 100 s hold for moves of 1.2 µV.
@@ -536,15 +546,18 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
      - A corner that parses but is not shipped is simulated (9.99 V) and runs with no
        limit.
      - blocks a release
-     - A corner is a shipped name or a section's point inside the shipped box, and each
-       session stops by a count (the architecture, revision 4, §17).
+     - A corner is a shipped name or a section's point inside the box of direct runs, and
+       each session stops by a count (the architecture, revision 4, §17). Since R65 the box
+       is 1.28 to 1.95 V and -40 to 125 C (``kit.check_corner``).
      - ``tests/test_cli.py::test_corner_outside_the_shipped_box`` (``tt_025C_9v99``,
-       ``tt_200C_1v80`` and ``ss_n45C_1v28`` exit 2 with nothing written, no netlist
-       included) and
+       ``tt_025C_1v27``, ``tt_025C_1v96``, ``tt_200C_1v80``, ``tt_126C_1v80`` and
+       ``ss_n41C_1v28`` exit 2 naming the corner and the box, with nothing written and no
+       netlist extracted),
+       ``tests/test_kit.py::test_corner_at_the_edge_of_the_box_of_direct_runs`` and
        ``tests/test_cli.py::test_transient_past_its_count_of_time_points_fails_by_name``
        (with a limit of 20 time points every inv_1 state fails naming cell, section and
-       state; the limit is 20,000, against 90 to 172 points for a state of the three cells
-       at tt).
+       state; the limit is 20,000, against 90 to 245 points for a state of the eight cells at
+       tt).
    * - R40
      - A run of part of the library overwrites both tt files with one cell, and a failing
        requested cell exits 0.
@@ -589,12 +602,14 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
      - One hard instance sends the whole shared op deck into ngspice's fallback and another
        instance comes back in the other stored state.
      - wrong figure shipped
-     - A fallback note in a deck voids every instance in it, and each runs again in a deck
-       of its own (the architecture, revision 4, §7.2).
-     - ``tests/test_measure.py::test_r34_r44_fallback_in_a_shared_op_deck_voids_every_instance``
-       and ``tests/test_measure.py::test_fallback_sends_each_instance_to_a_deck_of_its_own``
-       (the recorded dlxtn_2 sessions at ss_n40C_1v28: one shared deck, then six decks of
-       one instance).
+     - As first built, a fallback note voided every instance of the shared deck and each ran
+       again in a deck of its own (the architecture, revision 4, §7.2). Since R56 no op deck
+       is shared: each state has one of its own per section, and a note or an error voids
+       that state's op at that corner alone (the architecture, revision 5, §7.2).
+     - ``tests/test_measure.py::test_each_state_has_an_op_deck_of_its_own`` (the recorded
+       dlxtn_2 op decks at ss_n40C_1v28, one per state: each state's deck runs once, and the
+       states whose ops Newton does not solve carry ngspice's error as their note) and
+       ``tests/test_measure.py::test_r62_a_note_after_the_last_marker_belongs_to_that_point``.
    * - R45
      - Fault 4 as first written would be stopped by the extraction check and names the kit
        netlist's fingers, not the extraction's.
@@ -618,15 +633,18 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
        and otherwise the settled transient, with the state table naming which (the
        architecture, revision 4, §7.2).
      - ``tests/test_measure.py::test_r47_cold_states_written_from_op_or_settled_transient``
-       (the recorded dlxtn_2 run at ss_n40C_1v28: two states from their confirmed ops, four
-       from their settled transients),
+       (the recorded dlxtn_2 run at ss_n40C_1v28 with gmin 1e-20 S: one state from its
+       confirmed op, four from their settled transients),
        ``tests/test_measure.py::test_fallback_writes_the_settled_transient_and_says_so``,
        ``tests/test_measure.py::test_settled_transient_move_just_past_a_tenth_of_a_percent``
        and ``tests/test_measure.py::test_transient_still_moving_without_an_op_fails``.
-       ``itl1`` is 1000 in the options.
+       ``itl1`` is 1000 in the options, and the options study runs it at ten times that
+       (R60).
 
-       not yet: the choice of ``itl1`` across corners comes with the gmin study
-       (``unbuilt:gmin_study``).
+       In the same record Newton solves ``D&GATE_N&Q`` from its seed onto Q low, another
+       state, so that state is not settled.
+       ``tests/test_measure.py::test_r47_every_cold_dlxtn_2_state_written`` is a strict xfail
+       for it, listed on ``signoff/pending`` as ``unbuilt:miss:dlxtn_2_cold_state_written``.
 
 .. list-table:: Findings R48 to R67, from the review of steps 1 to 4
    :header-rows: 1
@@ -647,10 +665,26 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
      - Decks load a copy of the asked section with absolute includes from ``build/models/``,
        each state has an op deck of its own, and op decks do no gmin or source stepping (the
        architecture, revision 5, §3, §7.2 and §16).
-     - not yet: comes with the corners issue (the ``unbuilt:corner:`` rows). The review asks
-       for a test of one state per cell against a deck that loads the kit's whole file,
-       equal at every printed digit, and for ``leakwatch bench`` against the tt and
-       cold-corner budgets.
+     - ``leakwatch/sections.py`` copies the asked section's block of
+       ``libs.tech/combined/sky130.lib.spice``, include paths made absolute, to
+       ``build/models/<first 12 hex of the library's SHA-256>/<section>.lib.spice``, once, by
+       a temporary name and a rename, and every deck loads that copy. The stamp's
+       ``models_sha256`` and the cache key hash the section's block and every file it reads,
+       by content. The op decks set ``gminsteps=0 srcsteps=0`` and ``optran 1 0 0 0 0 0``,
+       and each state has an op deck of its own (R56).
+
+       ``tests/test_sessions.py::test_one_state_of_every_cell_equals_the_whole_library`` (one
+       state of each of the eight cells, whose ``STATE`` line loading the copy equals, at
+       every printed digit, the one loading the kit's whole file),
+       ``tests/test_sessions.py::test_section_copy_holds_the_block_with_absolute_paths`` and
+       ``tests/test_sessions.py::test_missing_section_or_library_fails_by_name``.
+
+       The report *leakwatch bench* (``leakwatch bench --jobs 2`` on two cores): the tt
+       library of eight cells from an empty cache took 25.8 s (budget 30 s), ss_n40C_1v28
+       with the tt tables cached 39.2 s (budget 60 s), all 16 corners from an empty cache
+       243.7 s (budget 600 s) and again with the cache full 6.7 s. An empty loop session
+       loads in 0.567 s of one core with the section's copy and in 9.38 s with the kit's
+       whole file.
    * - R49
      - A state table's stamp held the netlist, the options and the measurement code, but not
        the model files, the spinit or ``ngspice -v``. In a copy of the kit with one vth
@@ -714,28 +748,42 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
        at gmin 1e-18 S is 1.5e-18 A with drain and source either way round, where the drain
        junction alone gives 0.1e-18 A.
 
-       MUTATION RUNS: to be filled
+       Each mutation was applied by hand to a copy of the project and the named tests run
+       there. The 20 pW cut moved to 10 pW failed the 15 pW test at 1.01 of its bound. The
+       count read from the characterised file failed the test of the released copy scaled
+       into the limit, while the thousandfold test still passed. The gmin bound without its
+       source term first passed the new test: ``pytest.approx`` allows 1e-12 absolute unless
+       told otherwise, which swallowed 1.4e-18 A. Every ``pytest.approx`` of the suite now
+       carries ``abs=0`` (and ``rel=1e-6`` where it gave none), and the mutation then failed
+       the test. Made exact, one older check failed on the extracted layout: dlxtn_2
+       ``D&GATE_N&Q`` reads I(VPWR) 0.300 pA against the architecture's 0.39 pA, taken from
+       the kit's SPICE netlist before the extraction. It stays as a strict ``xfail``
+       (``tests/test_written.py::test_dlxtn_2_vpwr_against_the_architecture_figure``) and a
+       row on ``signoff/pending``.
    * - R52
      - SIGKILL on ``characterize`` after 36 of 104 states kept no cache entry, because
        entries were written after every loop and op of the run. The rerun took the full
        157 s, and the two pool workers went on starting ngspice for 40 s and then hung on a
        pipe. SIGTERM left them too.
      - wrong figure shipped
-     - Each cache entry is put as soon as its block's op deck has ended
+     - Each cache entry is put as soon as its state's op deck has ended
        (``results.run_round``, ``_simulate`` and ``_op_runs``, called back by
        ``spice.Pool.run``). A block that printed no ``STATE`` line is put once the round's
-       loop sessions have ended, and an instance voided by a fallback when its deck of its
-       own ends. The
-       pool's workers and each ngspice process ask the kernel to kill them when their parent
-       ends (``prctl`` with ``PR_SET_PDEATHSIG`` in ``spice.die_with_parent``) (the
-       architecture, revision 5, §7.5).
+       loop sessions have ended. The pool's workers and each ngspice process ask the kernel
+       to kill them when their parent ends (``prctl`` with ``PR_SET_PDEATHSIG`` in
+       ``spice.die_with_parent``) (the architecture, revision 5, §7.5).
      - ``tests/test_killed_run.py::test_killed_run_keeps_the_first_cells_entries_and_leaves_no_process``,
-       for SIGKILL and SIGTERM. A run of inv_1 and nand2_1 with one worker, started in a
+       for SIGKILL and SIGTERM. A run of inv_1 and dfbbp_1 with one worker, started in a
        process group of its own, is killed once inv_1's two entries exist while an ngspice
-       of the run is alive. inv_1's two entries are kept, nand2_1 has fewer than four, and
-       no live process of the group is left (polled 100 times, 0.1 s apart). After SIGKILL
-       the rerun simulates only the nand2_1 states that had no entry, and exits 1 because
-       the six other cells have no table.
+       of the run is alive. inv_1's two entries are kept, dfbbp_1 has fewer than twenty, and
+       no live process of the group is left (polled 20 times, 0.1 s apart). After SIGKILL
+       the rerun simulates only the dfbbp_1 states that had no entry, and exits 1 because
+       the six other cells have no table. In a copy of the project, workers without
+       ``die_with_parent`` failed both cases. ngspice without it passed them with 100 polls,
+       because a worker's death closes its pipe and ngspice ends at its next write, and
+       failed both with 20 polls while a model load took 6 s. Since the section copy cut the
+       load to about 0.2 s, an orphaned ngspice ends within the poll anyway, so the test no
+       longer tells that mutation apart.
    * - R53
      - ``verify`` and ``weighted-mean`` printed ``misses = 1`` and exited 0, so a script
        that reads the status took a corrupted file as good.
@@ -754,7 +802,12 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
        and a missing ``pg_current``, for both commands), the doubled ``when`` of R50 and
        ``tests/test_written.py::test_garbled_probability_line_fails_the_weighted_mean``.
 
-       Faults 1 to 3 in both signoff variants with the new status: SIGNOFF RUN: to be filled
+       With the new status signoff's fault group caught none of the three faults on a clean
+       clone: it takes a bench that exits 1 as one that printed no figure. The benches
+       therefore run ``verify --bench`` and ``weighted-mean --bench``, which print the same
+       figures and exit 0 on a miss
+       (``tests/test_verify.py::test_weighted_mean_catches_a_cell_just_past`` runs both), and
+       the next clean-clone run of ``.ci/run`` caught all three faults in both variants.
    * - R54
      - ``characterize --probability A=0 --cell inv_1`` wrote a file that failed the
        weighted-mean check, and ``weighted-mean --probability A=0`` then failed nand2_1
@@ -788,21 +841,32 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
        damages one of inv_1's two entries in five ways: cut in half, another key, a field
        missing, neither a result nor an error, and bytes that are neither UTF-8 nor JSON.
        Each time the note names the entry, one loop session runs that block alone, and the
-       new entry has the same key and ``STATE`` line. The test met R56 itself: the block run
-       again alone gave an op that differs in the last digits from the op solved beside its
-       deck-mate, so it compares the transient's line only.
+       new entry equals the old one in full, its ops included. Before R56 the test compared
+       the transient's line only, because an op solved beside a deck-mate differed in the
+       last digits from the same op solved alone.
        ``tests/test_cache.py::test_no_cache_reads_nothing_and_writes_fresh_entries`` marks
-       every entry with a hold of -1, still readable, and a run with ``read=False``
-       simulates again and rewrites each entry with its real hold.
+       every entry with a hold of -1, still readable, and a run with ``read=False`` simulates
+       again and rewrites each entry with its real hold.
    * - R56
      - A state's op depends on its deck-mates. After one entry was deleted, edfxtp_1
        ``CLK&!D&DE&Q`` was solved alone and its power moved from 1.42487e-11 to
        1.42478e-11 W, and 16 edfxtp_1 instances together differed from each alone in all 32
        currents, by up to 1.4e-4. The written value depends on what the cache held.
      - wrong figure shipped
-     - An op deck per state (the architecture, revision 5, §7.2).
-     - not yet: comes with the corners issue. The review asks for a test that a state's
-       written value is the same with the cache empty, full, or missing its deck-mates.
+     - An op deck per state (the architecture, revision 5, §7.2). ``decks/op_check.sp`` and
+       ``decks/op_point.sp`` hold one instance of one state per (cell, state, section),
+       looping over the section's corners at which the state is asked for. Each corner after
+       the first moves the supply and every node's seed (``.param seed<k>``,
+       ``.nodeset v(node)={seed<k>*vdd}``) by ``alterparam`` and ``reset``, then sets
+       ``option temp`` and the tolerances again, because ``reset`` drops them.
+     - ``tests/test_sessions.py::test_state_value_does_not_depend_on_what_the_cache_held``
+       (dlxtn_2 at tt_025C_1v80 and tt_100C_1v80 from an empty cache, then with one state's
+       entry removed at each corner in turn, every value equal at every digit),
+       ``tests/test_cache.py::test_second_run_reads_every_block_and_runs_nothing`` (a full
+       cache gives the same ops),
+       ``tests/test_dfrtp_4.py::test_r56_op_deck_holds_one_instance_and_moves_it_between_corners``,
+       ``tests/test_dfrtp_4.py::test_r56_one_op_session_a_state_solves_it`` and
+       ``tests/test_measure.py::test_each_state_has_an_op_deck_of_its_own``.
    * - R57
      - A read-only build folder gave a 20-line traceback, ``verify --cell X`` checked that
        the file holds X but simulated every cell, ``make characterize`` started one worker
@@ -845,9 +909,11 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
        corner fails nothing.
      - blocks a release
      - ``signoff/leakwatch.limits.toml`` is the lock copied, with the 16 shipped corners and
-       the rows of verify, the weighted mean and the bank. Every locked corner but
-       tt_025C_1v80 keeps its ``unbuilt:corner:`` row on ``signoff/pending``, each reason
-       starting with ``tool:`` (the architecture, revision 5, §15).
+       the rows of verify, the weighted mean and the bank. A locked corner that is not built
+       keeps an ``unbuilt:corner:`` row on ``signoff/pending``, its reason starting with
+       ``tool:`` (the architecture, revision 5, §15). Since the corners issue every locked
+       corner has its ``lib`` in ``signoff/leakwatch.toml``, and no ``unbuilt:corner:`` row
+       remains.
      - ``tests/test_locked_corners.py``: every locked corner has a ``lib`` in
        ``signoff/leakwatch.toml`` or such a row, never both. A copy with the row of
        ss_n40C_1v28 dropped fails, and so do a row beside tt_025C_1v80's ``lib``, a row
@@ -858,13 +924,27 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
        though no input of the eight cells touches a diffusion. inv_1 ``!A`` and three
        nand2_1 states draw 0.06 to 0.11 fA and fail the gmin bound at gmin 1e-18 S.
      - blocks a release
-     - Kirchhoff's law over every source. The options study lowers abstol and gmin until
-       both pass at the coldest corner, or the states fail by name, and neither the floor
-       nor the bound moves (the architecture, revision 5, §7.4).
-     - not yet: comes with the corners issue (``unbuilt:gmin_study`` and
-       ``unbuilt:corner:ss_n40C_1v28``, whose reason gives the measured failures). The review
-       asks for the options study's report and an ss_n40C_1v28 run with no KCL or gmin
-       failure.
+     - Kirchhoff's law over every source. ``measure.kcl`` sums the four pg currents and every
+       input's current, within the floor, and the op deck prints each input's current. The
+       options study (``leakwatch options-study``, ``leakwatch/study.py``) runs every state
+       of the eight cells at each section's (-40 C, 1.28 V) and (100 C, 1.95 V) with the
+       chosen options, then with gmin, abstol, reltol and vntol divided by ten and ``itl1``
+       times ten, one at a time, and reports every failure and every move past 0.1 % or the
+       floor. Neither the floor nor the bound moves (the architecture, revision 5, §7.4).
+     - ``tests/test_measure.py::test_kcl_counts_every_input``,
+       ``tests/test_measure.py::test_kcl_of_the_written_op_counts_its_inputs`` and
+       ``tests/test_study.py``.
+
+       The probes that chose gmin 1e-20 S are the report *Options probes*, written by hand
+       from the runs' failure lines. The report *Options study* gives the result with the
+       chosen options: no failure and no move at any 100 C point, 9 to 18 of the 104 states
+       failing at each -40 C point, and at most four moves a point just past the allowance,
+       the largest 1.28 times the allowed.
+
+       At ss_n40C_1v28 no state fails the gmin bound any more. Ten states there still fail
+       Kirchhoff's law and eight settle nowhere, each named on its ``present`` row of
+       ``signoff/pending``, so the review's run with no KCL failure at that corner is not
+       met.
    * - R61
      - The kit's older model set (``libs.tech/ngspice``) does not reproduce the kit's tt
        tables either: medians dfbbp_1 30.7 %, sdfxtp_1 37.5 %, edfxtp_1 54.0 %, dlxtn_2
@@ -887,9 +967,16 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
      - wrong figure shipped
      - stdout unbuffered and merged, an echoed marker before every op and ``tran``, and a
        note belongs to the last marker before it (the architecture, revision 5, §7.2).
-     - not yet: comes with the corners issue. The review asks for a recorded three-corner
-       log whose middle corner falls back, where only that corner loses its op. Each op deck
-       of the code today holds one corner.
+     - ``spice.run_deck`` runs ngspice under ``stdbuf -o0 -e0`` with stdout and stderr
+       merged, and every op and ``tran`` is preceded by an echoed marker (``BEGIN <corner>``,
+       ``BEGIN <corner> tight``, ``BEGIN <corner>.<state>``). A note or an error belongs to
+       the last marker before it.
+
+       ``tests/test_measure.py::test_r62_fallback_at_the_middle_corner_voids_that_corner_alone``
+       (``tests/cases/dlxtn_2_ss_three_corners.txt``, recorded by
+       ``tests/cases/record_runs.py``: dlxtn_2 ``D&!GATE_N`` over ss_100C_1v60, ss_n40C_1v28
+       and ss_100C_1v40, where Newton fails at the middle corner only) and
+       ``tests/test_measure.py::test_r62_a_note_after_the_last_marker_belongs_to_that_point``.
    * - R63
      - A gate cell that fails at one corner cannot be listed. inv_1 ``!A`` fails the gmin
        bound at ss_n40C_1v28 and the six cells of use case 1 are out of every released
@@ -901,8 +988,20 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
        the failure. Gate benches judge the cells present and fail only where an absent cell
        has no row, and a corner whose released file would be empty loses its ``lib`` and
        keeps an ``unbuilt:corner:`` row (the architecture, revision 5, §15).
-     - not yet: comes with the corners issue. The review asks for tests of a gate bench with
-       an absent cell, with and without its row.
+     - A cell that fails at a corner leaves that corner's files and stands on
+       ``signoff/pending`` as ``leakwatch:liberty:<cell>/<corner>/present`` with its failures
+       and figures: 33 rows, all at -40 C corners (dfbbp_1, sdfxtp_1, edfxtp_1, dlxtn_2,
+       sdlclkp_1, dfrtp_4 and nand2_1). The six cells held out of the released files for
+       their kit median stand as one row each,
+       ``leakwatch-released:liberty:<cell>/*/present``. inv_1 passes at every corner, so no
+       released file is empty and no corner loses its ``lib``.
+
+       What stands in for the review's tests is signoff's own liberty check, which judges
+       each absent cell against its row in both signoff runs of ``make test``, and
+       ``tests/test_verify.py::test_verify_of_the_released_file``, which runs verify on a
+       file with six cells absent. The gate benches run at tt_025C_1v80, where every cell is
+       present. No project test of a gate bench with an absent cell at another corner exists
+       yet, because no gate bench runs elsewhere yet.
    * - R64
      - The watch's older model set has no section copy of its own. Sharing
        ``build/models/<section>.lib.spice`` with the combined set lets a watch run overwrite
@@ -911,9 +1010,13 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
      - wrong figure shipped
      - The copy lives under a folder named by the source's digest, written once by rename
        (the architecture, revision 5, §3).
-     - not yet: comes with the corners issue. The review asks for a test that two model sets
-       in one build folder keep separate copies, and that a characterisation beside a watch
-       run writes the combined values.
+     - ``sections.section_copy`` writes under
+       ``build/models/<first 12 hex of the library's SHA-256>/``, once, by a temporary name
+       and a rename.
+       ``tests/test_sessions.py::test_two_model_libraries_keep_separate_copies``.
+
+       not yet: a characterisation beside a watch run comes with the watch
+       (``unbuilt:watch``).
    * - R65
      - The corner box of -40 to 100 C rejects the training grid's 110 and 125 C points and
        every query that the surrogate and the watch must report as model or fit
@@ -922,9 +1025,13 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
      - Direct runs accept -40 to 125 C and 1.28 to 1.95 V, and ``predict`` and ``watch``
        accept any corner that parses and mark extrapolation (the architecture, revision 5,
        §17).
-     - not yet: comes with the corners issue. The review asks for bad-input tests at 126 C
-       and 1.27 V for direct runs, and for ``predict`` at 150 C marked as model
-       extrapolation.
+     - ``kit.check_corner`` takes a shipped corner or a section's point at 1.28 to 1.95 V and
+       -40 to 125 C. ``tests/test_cli.py::test_corner_outside_the_shipped_box`` (1.27 V, 1.96
+       V, 126 C and -41 C, among others, exit 2) and
+       ``tests/test_kit.py::test_corner_at_the_edge_of_the_box_of_direct_runs``
+       (tt_125C_1v95, sf_n40C_1v28, fs_110C_1v85 and ff_125C_1v28 accepted).
+
+       not yet: ``predict`` at 150 C comes with the surrogate (``unbuilt:surrogate``).
    * - R66
      - The CI budget left out signoff's fault builds. Each of the three writer faults
        rebuilds in a clean and a patched copy in both variants (12 builds, 4 more for fault
@@ -936,9 +1043,17 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
        (``leakwatch write``), a test holds that a copy at another path reuses every entry,
        verify's locked row names its three corners, and §16 sums the budget to about 41 of
        60 minutes (the architecture, revision 5, §16).
-     - not yet: comes with the corners issue. The review asks for that test and for the
-       step times that ``.ci/run`` prints. The copied lock's ``verify_misses`` row names
-       tt_025C_1v80.
+     - ``leakwatch write [--corner C]... [--limit-pct N] [--build DIR] [--out DIR] [--kit K]``
+       rewrites both libraries of every corner (default every shipped one) from the state
+       tables alone and simulates nothing. It still extracts the netlists in one Magic run to
+       tell the tables current. The three ``[[fault]]`` entries of ``signoff/leakwatch.toml``
+       build with ``python -m leakwatch write``.
+       ``tests/test_sessions.py::test_write_rewrites_both_files_from_the_tables_alone`` and
+       ``tests/test_sessions.py::test_copy_of_the_build_elsewhere_reuses_every_entry``.
+       ``.ci/run`` prints each step's wall time.
+
+       The copied lock's ``verify_misses`` row names tt_025C_1v80 alone, so verify runs at
+       that corner only.
    * - R67
      - A run without the kit's spinit (``set ngbehavior=hsa``) reads inv_1 ``A`` at
        ff_100C_1v95 as 478.8 pW against 373.1 pW with it (nand2_1 ``A&B`` 952.2 against
@@ -949,21 +1064,21 @@ R39's box of direct runs to 125 C (R65), both with the corners issue.
      - Every deck runs with the kit's spinit, whose digest is in the stamp and the
        fingerprint (R49). Notes are read from the merged stream (R62), and the watch names a
        changed spinit (the architecture, revision 5, §11).
-     - The spinit digest is in the stamp, and the spinit case of the R49 test makes the
-       other tables stale. Every deck already runs with the kit's spinit copied as
-       ``.spiceinit`` (``spice.run_deck``), with stdout and stderr merged into one
-       line-buffered pipe.
+     - The spinit digest is in the stamp, and the spinit case of the R49 test makes the other
+       tables stale. Every deck runs with the kit's spinit copied as ``.spiceinit``
+       (``spice.run_deck``), under ``stdbuf -o0 -e0`` with stdout and stderr merged into one
+       pipe, and each note is tied to its point by the markers of R62.
 
-       not yet: the markers that tie each note to its corner come with the corners issue
-       (R62), and the watch's spinit case with the watch (``unbuilt:watch``).
+       not yet: the watch's spinit case comes with the watch (``unbuilt:watch``).
 
 Faults that must fail
 ---------------------
 
 Each fault of the architecture's table of faults is a patch under ``tests/faults/`` whose
 first lines say that it is a deliberate test bug. signoff applies it to a copy of the project,
-rewrites the libraries from the cached runs (``python -m leakwatch characterize``) and runs
-the named row of the specification, which must then fail. Both signoff runs of ``make test``
+rewrites the libraries of every corner from the copied state tables with
+``python -m leakwatch write``, which simulates nothing, and runs the named row of the
+specification, which must then fail. Both signoff runs of ``make test``
 run all three.
 
 .. list-table::

@@ -7,35 +7,18 @@ import sys
 from pathlib import Path
 
 from . import bank as bankmod
-from . import bench, cache, cellmodel, compare, liberty, measure, probability, results, spice, verify
+from . import bench, cellmodel, compare, liberty, measure, probability, results, spice, study, verify
+from . import characterize as run
+from .characterize import BUILT_CELLS, CHARACTERISED, REFERENCE, RELEASED, built_cells, lib_name
 from . import kit as kitmod
 from . import states as statesmod
 from .errors import CouldNotRun, InputError, RunFailure
-
-BUILT_CELLS = ("dfbbp_1", "sdfxtp_1", "edfxtp_1", "dlxtn_2", "sdlclkp_1", "dfrtp_4", "inv_1", "nand2_1")
-REFERENCE = "tt_025C_1v80"              # where the kit median is taken (architecture §9.1)
-CHARACTERISED = "characterised"
-RELEASED = "released"
-
-
-def lib_name(corner: str) -> str:
-    return f"leakwatch_sky130_fd_sc_hd__{corner}.lib"
-
 
 CHARACTERISED_TT = f"build/lib/{CHARACTERISED}/{lib_name(REFERENCE)}"   # the bank maps from it
 
 
 def command_line(name: str, argv) -> str:
     return "leakwatch " + " ".join(shlex.quote(a) for a in [name] + list(argv))
-
-
-def built_cells(asked: list[str] | None) -> list[str]:
-    """The cells asked for, each a built one; every built cell if none is asked for."""
-    cells = list(dict.fromkeys(asked or BUILT_CELLS))
-    for c in cells:
-        if c not in BUILT_CELLS:
-            raise InputError(f"unknown cell {c!r}: the cells built are {', '.join(BUILT_CELLS)}")
-    return cells
 
 
 def cell_models(kit, cells) -> dict[str, cellmodel.CellModel]:
@@ -48,130 +31,40 @@ def cell_models(kit, cells) -> dict[str, cellmodel.CellModel]:
 
 def characterize(args, argv) -> int:
     kit = kitmod.open_kit(args.kit)
-    shipped_corners, skipped = kitmod.list_corners(kit)
-    corners = list(dict.fromkeys(kitmod.check_corner(kitmod.parse_corner(c), shipped_corners)
-                                 for c in (args.corner or [REFERENCE])))
+    corners, shipped, skipped = run.asked_corners(kit, args.corner)
     cells = built_cells(args.cell)
     limit = args.limit_pct if args.limit_pct is not None else compare.locked_limit_pct()
-    print(f"kit: {len(shipped_corners)} shipped corners; skipped, not a corner name: {', '.join(skipped) or 'none'}")
-    shipped_ref = kitmod.read_shipped(kit.lib_path(REFERENCE), list(BUILT_CELLS))
-    models = {c: cellmodel.build(c, shipped_ref.cells[c]) for c in BUILT_CELLS}
-    probs = probability.cell_probabilities(args.probability, {c: models[c] for c in cells})
-
-    # Every cell of the configuration is extracted, so that each table's netlist can be told
-    # current; only the requested cells are simulated.
+    print(f"kit: {len(shipped)} shipped corners; skipped, not a corner name: {', '.join(skipped) or 'none'}")
     build = Path(args.build)
-    options = spice.options_text()
-    setups = {s.cell: s for s in spice.setup_cells(kit, [models[c] for c in BUILT_CELLS], build)}
-    shared = results.simulator(kit.models, kit.spinit)
-    now = {c: results.stamp(setups[c], options, shared, probs.get(c)) for c in BUILT_CELLS}
-    ref = kitmod.parse_corner(REFERENCE)
-    need = list(dict.fromkeys([ref] + corners))
-    pool = spice.Pool(build, workers=args.jobs)
-    store = cache.Cache(build / "cache", read=not args.no_cache)
-    runs = results.characterize(pool, [setups[c] for c in cells], need, options=options, store=store)
-    for c in need:
-        for cell in cells:
-            results.write_table(runs[(cell, c.name)], table_path(build, c.name, cell), setups[cell].subckt.labels(),
-                                now[cell])
-            for why in runs[(cell, c.name)].failures.values():
-                print(f"failed: {why}")
+    lib = run.open_library(kit, build)
+    probs = probability.cell_probabilities(args.probability, {c: lib.models[c] for c in cells})
+    need = list(dict.fromkeys([kitmod.parse_corner(REFERENCE)] + corners))
+    run.simulate(lib, cells, need, probs, build, args.jobs, read_cache=not args.no_cache)
+    unwritten, _corners = run.write(lib, corners, shipped, limit, build, Path(args.out),
+                                    command_line("characterize", argv), cells)
+    return _unwritten(unwritten)
 
-    # Each library file is written from the state tables of every cell of the configuration,
-    # and only where each is present and current.
-    tables, unusable = {}, {}
-    for c in need:
-        for cell in BUILT_CELLS:
-            path = table_path(build, c.name, cell)
-            if not path.exists():
-                unusable[(cell, c.name)] = "missing"
-                continue
-            table = results.read_table(path)
-            stale = table.stale(now[cell])
-            if stale:
-                unusable[(cell, c.name)] = "stale (" + ", ".join(stale) + ")"
-            else:
-                tables[(cell, c.name)] = table
-    reachable = {c: statesmod.enumerate_states(models[c])[0] for c in BUILT_CELLS}
 
-    # A cell of the six that misses its kit median at tt leaves the released file of every
-    # corner, since the same models serve them all.
-    held: dict[str, str] = {}
-    for cell in BUILT_CELLS:
-        if (cell, ref.name) in unusable:
-            continue
-        measured, failures = tables[(cell, ref.name)].values(reachable[cell])
-        if failures:
-            if cell in compare.UC1_CELLS:
-                held[cell] = f"no kit median: {len(failures)} state(s) failed at {ref.name}"
-            continue
-        cm = compare.kit_median(models[cell], reachable[cell], {sid: v[0] for sid, v in measured.items()},
-                                shipped_ref.cells[cell], shipped_ref.header["leakage_power_unit"])
-        print(f"{cell}_median_pct = {cm.median_pct:.3f}")
-        if compare.misses_kit_median(cell, cm.median_pct, limit):
-            held[cell] = f"kit median {cm.median_pct:.1f} % at {ref.name} exceeds {limit:g} %"
-
-    command = command_line("characterize", argv)
-    out = Path(args.out)
-    unwritten: dict[str, list[str]] = {}
-    for c in corners:
-        lacking = [f"{cell} at {name} {why}" for (cell, name), why in unusable.items() if name in (c.name, ref.name)]
-        if lacking:
-            print(f"not written: both files at {c.name}; state tables not present and current: {'; '.join(lacking)}")
-            for cell in cells:
-                unwritten.setdefault(cell, []).append(f"{c.name} (tables of other cells missing or stale)")
-            continue
-        shipped = (kitmod.read_shipped(kit.lib_path(c.name), [])
-                   if c.name in shipped_corners and c.name != REFERENCE else shipped_ref)
-        header = liberty.header_from_shipped(shipped, c)
-        good, notes = [], made_from_notes(now, cache.ngspice_version())
-        for cell in BUILT_CELLS:
-            table = tables[(cell, c.name)]
-            measured, failures = table.values(reachable[cell])
-            if failures:
-                first = next(iter(failures.values()))
-                notes.append(f"left out: {kitmod.full_name(cell)}: {len(failures)} state(s) failed; first: {first}")
-                if cell in cells:
-                    unwritten.setdefault(cell, []).append(f"{c.name} ({len(failures)} state(s) failed)")
-                continue
-            given = table.probabilities
-            w = probability.weights(models[cell], reachable[cell], given)
-            states = [liberty.WrittenState(s.when, *measured[s.id]) for s in reachable[cell]]
-            clp = sum(w[s.id] * measured[s.id][0] for s in reachable[cell])
-            good.append(liberty.WrittenCell(kitmod.full_name(cell), kitmod.cell_area(kit, cell), shipped_ref.cells[cell],
-                                            states, clp, probabilities=given))
-        released = [wc for wc in good if kitmod.short_name(wc.name) not in held]
-        held_notes = [f"left out: {kitmod.full_name(cell)}: {why}" for cell, why in held.items()]
-        for kind, cells_in, file_notes in (
-                (CHARACTERISED, good, notes + ["Characterised, not released: it also holds the cells that the "
-                                                "released file leaves out for their kit median."]),
-                (RELEASED, released, notes + held_notes)):
-            path = out / kind / lib_name(c.name)
-            liberty.write_library(path, header, cells_in, command, file_notes)
-            print(f"wrote {path} ({len(cells_in)} cells)")
-            for note in file_notes:
-                if note.startswith("left out"):
-                    print(f"  {note}")
-    if unwritten:
-        print("not written: " + "; ".join(f"{cell} at {', '.join(where)}" for cell, where in unwritten.items()))
+def write_command(args, argv) -> int:
+    """Exit 1 only where a corner's files could not be written; a cell left out of a corner's
+    files for a failed state is a result of the tables, which the files' notes name."""
+    kit = kitmod.open_kit(args.kit)
+    corners, shipped, _skipped = run.asked_corners(kit, args.corner)
+    limit = args.limit_pct if args.limit_pct is not None else compare.locked_limit_pct()
+    lib = run.open_library(kit, Path(args.build))
+    _unwritten_cells, skipped = run.write(lib, corners, shipped, limit, Path(args.build), Path(args.out),
+                                          command_line("write", argv), [])
+    if skipped:
+        print(f"not written: {', '.join(skipped)}")
         return 1
     return 0
 
 
-def made_from_notes(now: dict, version: str) -> list[str]:
-    """The header lines that say what every state table of the file was made from."""
-    first = next(iter(now.values()))
-    lines = [f"Made from state tables whose stamps read: models_sha256 {first['models_sha256']} (every file "
-             "that libs.tech/combined/sky130.lib.spice includes),",
-             f"spinit_sha256 {first['spinit_sha256']}, ngspice_sha256 {first['ngspice_sha256']} "
-             f"({version.splitlines()[0].strip('* ')}),",
-             f"options {first['options']}, measurement_digest {first['measurement_digest']},",
-             "netlist_sha256 " + ", ".join(f"{cell} {stamp['netlist_sha256'][:16]}" for cell, stamp in now.items()) + "."]
-    return lines
-
-
-def table_path(build: Path, corner: str, cell: str) -> Path:
-    return build / "results" / corner / f"{cell}.csv"
+def _unwritten(unwritten: dict) -> int:
+    if unwritten:
+        print("not written: " + "; ".join(f"{cell} at {', '.join(where)}" for cell, where in unwritten.items()))
+        return 1
+    return 0
 
 
 # ---------------------------------------------------------------- kit-median
@@ -410,6 +303,25 @@ def bank_command(args, argv) -> int:
     return 0
 
 
+# ---------------------------------------------------------------- options study
+
+def study_command(args, argv) -> int:
+    kit = kitmod.open_kit(args.kit)
+    cells = built_cells(args.cell)
+    build = Path(args.build)
+    lib = run.open_library(kit, build)
+    rows = study.run([lib.setups[c] for c in cells], build, args.jobs, lib.options)
+    report = Path(args.report)
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(study.report(rows, command_line("options-study", argv), lib.options))
+    failed = sum(len(r.failed) for group in rows for r in group)
+    moved = sum(len(r.moved) for group in rows for r in group)
+    print(f"wrote {report}")
+    print(f"failed = {failed}")
+    print(f"moved = {moved}")
+    return 1 if failed or moved else 0
+
+
 # ---------------------------------------------------------------- bench
 
 def bench_command(args, argv) -> int:
@@ -458,7 +370,8 @@ def main(argv: list[str] | None = None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
     ch = sub.add_parser("characterize", help="simulate every reachable state and write both libraries per corner")
     ch.add_argument("--kit", default=kitmod.DEFAULT_KIT)
-    ch.add_argument("--corner", action="append", help=f"e.g. {REFERENCE} (repeatable)")
+    ch.add_argument("--corner", action="append",
+                    help=f"e.g. {REFERENCE} (repeatable; default every shipped corner); {REFERENCE} is always run")
     ch.add_argument("--cell", action="append", help="short cell name, e.g. dlxtn_2 (repeatable)")
     ch.add_argument("--probability", action="append",
                     help="CELL:PIN=P, the probability that a cell's input is 1; a bare PIN=P applies to every "
@@ -469,6 +382,13 @@ def main(argv: list[str] | None = None) -> int:
     ch.add_argument("--no-cache", action="store_true", help="simulate every state again, reading no cache entry and writing fresh ones")
     ch.add_argument("--build", default="build")
     ch.add_argument("--out", default="build/lib")
+    wr = sub.add_parser("write", help="write both libraries of each corner again from the state tables alone")
+    wr.add_argument("--corner", action="append", help="a corner (repeatable; default every shipped corner)")
+    wr.add_argument("--limit-pct", type=_positive(float), default=None,
+                    help="kit median limit (default: kit_median_limit_pct of signoff/leakwatch.limits.toml)")
+    wr.add_argument("--build", default="build")
+    wr.add_argument("--out", default="build/lib")
+    wr.add_argument("--kit", default=kitmod.DEFAULT_KIT)
     km = sub.add_parser("kit-median", help="kit median of the characterised and the released tt file")
     km.add_argument("--limit-pct", type=_positive(float), required=True)
     km.add_argument("--characterised", default=CHARACTERISED_TT)
@@ -493,6 +413,13 @@ def main(argv: list[str] | None = None) -> int:
     bk.add_argument("--icg-duties", default="sta/icg_duties.txt")
     bk.add_argument("--build", default="build/bank")
     bk.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    st = sub.add_parser("options-study", help="every state at each section's coldest, lowest and hottest, highest "
+                                               "point, under the chosen options and each tolerance divided by ten")
+    st.add_argument("--cell", action="append", help="short cell name (default: every built cell; repeatable)")
+    st.add_argument("--jobs", type=_positive(int), default=None, help="workers (default: one a core)")
+    st.add_argument("--build", default="build/study")
+    st.add_argument("--report", default="reports/options_study.md")
+    st.add_argument("--kit", default=kitmod.DEFAULT_KIT)
     be = sub.add_parser("bench", help="states per core-second, model load and the loop against fresh processes")
     be.add_argument("--corner", action="append", help=f"default {' and '.join(bench.BENCH_CORNERS)} (repeatable)")
     be.add_argument("--cell", action="append", help="short cell name (default: every built cell; repeatable)")
@@ -505,6 +432,10 @@ def main(argv: list[str] | None = None) -> int:
         args = ap.parse_args(argv)
         if args.cmd == "characterize":
             return characterize(args, argv[1:])
+        if args.cmd == "options-study":
+            return study_command(args, argv[1:])
+        if args.cmd == "write":
+            return write_command(args, argv[1:])
         if args.cmd == "bench":
             return bench_command(args, argv[1:])
         if args.cmd == "bank":

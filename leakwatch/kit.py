@@ -141,21 +141,22 @@ def list_corners(kit: Kit) -> tuple[dict[str, Corner], list[str]]:
     return corners, skipped
 
 
+SUPPLY_RANGE = (1.28, 1.95)     # V, the shipped corners' supplies
+TEMPERATURE_RANGE = (-40, 125)  # C, the device models' range, which the training grid spans
+
+
 def check_corner(corner: Corner, shipped: dict[str, Corner]) -> Corner:
-    """A shipped corner, or a point of a process section inside the box that the shipped
-    corners span in supply and temperature; anything else is bad input."""
+    """A shipped corner, or a point of a process section at a supply and temperature inside
+    the box of direct runs; anything else is bad input."""
     if corner.name in shipped:
         return corner
-    if not shipped:
-        raise InputError("the kit ships no corner, so no box of supply and temperature")
-    vdds = [c.vdd for c in shipped.values()]
-    temps = [c.temp for c in shipped.values()]
-    if not min(vdds) - 1e-9 <= corner.vdd <= max(vdds) + 1e-9:
-        raise InputError(f"corner {corner.name}: {corner.vdd:g} V lies outside the shipped "
-                         f"{min(vdds):g} to {max(vdds):g} V")
-    if not min(temps) - 1e-9 <= corner.temp <= max(temps) + 1e-9:
-        raise InputError(f"corner {corner.name}: {corner.temp:g} C lies outside the shipped "
-                         f"{min(temps):g} to {max(temps):g} C")
+    low, high = SUPPLY_RANGE
+    if not low - 1e-9 <= corner.vdd <= high + 1e-9:
+        raise InputError(f"corner {corner.name}: {corner.vdd:g} V lies outside {low:g} to {high:g} V")
+    low, high = TEMPERATURE_RANGE
+    if not low - 1e-9 <= corner.temp <= high + 1e-9:
+        raise InputError(f"corner {corner.name}: {corner.temp:g} C lies outside {low:g} to {high:g} C, "
+                         "the device models' range")
     return corner
 
 

@@ -98,16 +98,18 @@ class OpPoint:
     currents: dict          # pg pin -> A
     outputs: dict           # output -> V
     devices: dict           # (device, BSIM4 parameter) -> A; empty for the tightened op
+    inputs: dict = field(default_factory=dict)      # input pin -> A
 
 
-def op_point(fields: dict, outputs: list[str], devices, label: str) -> OpPoint:
+def op_point(fields: dict, outputs: list[str], devices, label: str, pins: list[str] = ()) -> OpPoint:
     """An OP line's fields; `devices` empty for a line that carries no device breakdown."""
-    keys = [f"i_{p.lower()}" for p in PG_PINS] + [f"o{j}" for j in range(len(outputs))] + \
-        [f"d{j}_{p}" for j in range(len(devices)) for p in DEVICE_PARAMS]
+    keys = [f"i_{p.lower()}" for p in PG_PINS] + [f"iin_{p.lower()}" for p in pins] + \
+        [f"o{j}" for j in range(len(outputs))] + [f"d{j}_{p}" for j in range(len(devices)) for p in DEVICE_PARAMS]
     _need(fields, keys, label)
     return OpPoint({p: fields[f"i_{p.lower()}"] for p in PG_PINS},
                    {o: fields[f"o{j}"] for j, o in enumerate(outputs)},
-                   {(d[0], p): fields[f"d{j}_{p}"] for j, d in enumerate(devices) for p in DEVICE_PARAMS})
+                   {(d[0], p): fields[f"d{j}_{p}"] for j, d in enumerate(devices) for p in DEVICE_PARAMS},
+                   {p: fields[f"iin_{p.lower()}"] for p in pins})
 
 
 @dataclass
@@ -142,8 +144,10 @@ def agrees(reference: float, other: float, relative: float, bound: float) -> boo
     return abs(other - reference) <= max(relative * abs(reference), bound)
 
 
-def kcl(currents: dict) -> tuple[bool, float]:
-    resid = abs(sum(currents.values()))
+def kcl(currents: dict, inputs: dict) -> tuple[bool, float]:
+    """Kirchhoff's law over every source, the pg pins and the inputs, within the floor of the
+    pg currents."""
+    resid = abs(sum(currents.values()) + sum(inputs.values()))
     return resid <= floor(currents), resid
 
 
@@ -307,7 +311,7 @@ def evaluate(*, ids: tuple, vdd: float, tran: Transient | None, tran_errors: lis
         why = op_problem(tran, op, expected, vdd)
         if why:
             raise NotSettled(f"not settled: {label}: {why} (hold {tran.hold:g} s)")
-        written, source = dict(op.op.currents), "op"
+        written, source, inputs = dict(op.op.currents), "op", op.op.inputs
     else:
         if op.note is None:
             raise RunFailure(f"ngspice failed in the seeded operating point: {label}: no OP line")
@@ -315,10 +319,10 @@ def evaluate(*, ids: tuple, vdd: float, tran: Transient | None, tran_errors: lis
         if why:
             raise NotSettled(f"not settled: {label}: {why}, and no op was solved from the seed "
                              f"({op.note}) (hold {tran.hold:g} s)")
-        written, source = dict(tran.currents), "transient"
-    ok, resid = kcl(written)
+        written, source, inputs = dict(tran.currents), "transient", tran.inputs
+    ok, resid = kcl(written, inputs)
     if not ok:
-        raise RunFailure(f"KCL does not close: {label}: the pg currents sum to {resid:.3g} A, "
+        raise RunFailure(f"KCL does not close: {label}: the pg and input currents sum to {resid:.3g} A, "
                          f"above the floor {floor(written):.3g} A")
     volts = {**{k.lower(): v for k, v in port_volts.items()}, **tran.volts}
     bound = gmin_bound(gmin, devices, volts)

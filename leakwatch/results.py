@@ -7,13 +7,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit as kitmod
-from . import cache, cellmodel, measure, sequences, spice, states
+from . import cache, cellmodel, measure, sections, sequences, spice, states
 from .errors import CouldNotRun, InputError, RunFailure
 
 # The code and templates whose change can move a written value: a table made by other code is
 # not current.
 MEASUREMENT_CODE = ("leakwatch/measure.py", "leakwatch/spice.py", "leakwatch/sequences.py", "leakwatch/results.py",
-                    "decks/state_loop.sp", "decks/state_block.sp", "decks/op_check.sp", "decks/op_point.sp")
+                    "leakwatch/sections.py", "decks/state_loop.sp", "decks/state_block.sp", "decks/op_check.sp",
+                    "decks/op_point.sp")
 CURRENT_KEYS = ("netlist_sha256", "models_sha256", "spinit_sha256", "ngspice_sha256", "options",
                 "measurement_digest")
 
@@ -59,15 +60,17 @@ def run_round(pool: spice.Pool, setups: list[spice.CellSetup], todo: dict, hold:
               for (cell, _name), (c, wanted) in todo.items() for s in wanted]
     entries, keys = {}, {}
     if store is not None:
-        models = {s.models: cache.files_digest(cache.included_files(s.models)) for s in setups}
+        used = {(s.library, b.corner.process) for s, b in blocks}
+        digests = {(lib, section): sections.section_digest(lib, section) for lib, section in used}
         digest = measurement_digest()
         for setup, b in blocks:
             # The key holds the files' contents, not where they lie, so a copy of the build
             # folder elsewhere (signoff's fault runs) finds its entries.
-            named = dataclasses.replace(setup, netlist=Path(setup.netlist.name), models=Path(setup.models.name))
-            deck = spice.loop_deck(named, b.corner.process, [b], options)
-            keys[(setup.cell, b.tag)] = cache.block_key(deck, setup.netlist, setup.spinit, models[setup.models],
-                                                        options, digest)
+            section = b.corner.process
+            named = dataclasses.replace(setup, netlist=Path(setup.netlist.name))
+            deck = spice.loop_deck(named, section, [b], options, models=Path(f"{section}.lib.spice"))
+            keys[(setup.cell, b.tag)] = cache.block_key(deck, setup.netlist, setup.spinit,
+                                                        digests[(setup.library, section)], options, digest)
             found = store.get(keys[(setup.cell, b.tag)])
             if found is not None:
                 entries[(setup.cell, b.tag)] = found
@@ -115,22 +118,17 @@ def _simulate(pool: spice.Pool, blocks: list, options: str, done) -> None:
         if not fields:
             done(setup.cell, b.tag, entries[(setup.cell, b.tag)])
 
-    # op decks: one per cell and corner, one instance per state, each seeded from its own
-    # transient, so that an entry holds what its own block made
-    decks = []
-    for setup in {s.cell: s for s, _b in blocks}.values():
-        corners = list(dict.fromkeys(b.corner for s, b in blocks if s is setup))
-        for corner in corners:
-            seeds = []
-            for s, b in blocks:
-                if s is not setup or b.corner != corner:
-                    continue
-                fields = entries[(setup.cell, b.tag)]["state_line"]
-                if fields:
-                    label = f"{setup.cell} {b.state.when} at {corner.name}"
-                    tran = measure.transient(fields, spice.loop_nodes(setup), setup.model.inputs, label)
-                    seeds.append(spice.Seed(b.state, {n: v / corner.vdd for n, v in tran.volts.items()}))
-            decks += [(setup, corner.process, chunk, [corner]) for chunk in _chunks(seeds, spice.MAX_INSTANCES)]
+    # op decks: one per state and section, one instance, each corner seeded from its own
+    # block's transient, so that an entry holds what its own block made (R56)
+    grouped: dict[tuple, tuple] = {}
+    for setup, b in blocks:
+        fields = entries[(setup.cell, b.tag)]["state_line"]
+        if fields:
+            label = f"{setup.cell} {b.state.when} at {b.corner.name}"
+            tran = measure.transient(fields, spice.loop_nodes(setup), setup.model.inputs, label)
+            seed = spice.Seed(b.corner, {n: v / b.corner.vdd for n, v in tran.volts.items()})
+            grouped.setdefault((setup.cell, b.state.id, b.corner.process), (setup, b.state, []))[2].append(seed)
+    decks = [(setup, section, state, seeds) for (_cell, _sid, section), (setup, state, seeds) in grouped.items()]
 
     def solved(key: tuple, value: tuple):
         cell, corner, state = key
@@ -139,12 +137,7 @@ def _simulate(pool: spice.Pool, blocks: list, options: str, done) -> None:
         entry.update(op=op, tight=tight, note=note)
         done(cell, f"{corner}.{state}", entry)
 
-    # A fallback or an error at a point voids every instance solved there, so each runs again
-    # in a deck of its own (R44).
-    ops = _op_runs(pool, decks, options, solved)
-    alone = [(setup, section, [seed], corners) for setup, section, seeds, corners in decks if len(seeds) > 1
-             for seed in seeds if ops[(setup.cell, corners[0].name, seed.state.id)][2] is not None]
-    _op_runs(pool, alone, options, solved)
+    _op_runs(pool, decks, options, solved)
 
 
 def _run_loops(pool: spice.Pool, loops: list, options: str) -> dict:
@@ -179,45 +172,35 @@ def _run_loops(pool: spice.Pool, loops: list, options: str) -> dict:
     return found
 
 
-def _op_runs(pool: spice.Pool, decks: list, options: str, final=None) -> dict:
-    """Run op decks [(setup, section, seeds, corners)], each again at most RESTARTS times if it
-    dies; {(cell, corner name, state id): (OP fields, TIGHT fields, note)}. As each deck ends,
-    `final(key, value)` is called for every instance that will not run again: one alone in its
-    deck, or one whose point gave no note."""
-    found = {}
+def _op_runs(pool: spice.Pool, decks: list, options: str, solved) -> None:
+    """Run op decks [(setup, section, state, seeds)], each again at most RESTARTS times if it
+    dies. As each deck ends, `solved((cell, corner name, state id), (OP fields, TIGHT fields,
+    note))` is called for each of its corners."""
     pending = [(deck, 0) for deck in decks]
     while pending:
         def ended(i: int, out: spice.SessionOutput, pending=pending):
-            (setup, _section, seeds, corners), _tries = pending[i]
-            if not out.ended:
-                return
-            got = read_ops(setup, out, [s.state for s in seeds], corners)
-            found.update(got)
-            for key, value in got.items():
-                if final is not None and (len(seeds) == 1 or value[2] is None):
-                    final(key, value)
+            (setup, _section, state, seeds), _tries = pending[i]
+            if out.ended:
+                for key, value in read_ops(setup, out, state, [s.corner for s in seeds]).items():
+                    solved(key, value)
 
-        outputs = pool.run([spice.Session(setup.cell, section, "OP",
-                                          spice.op_deck(setup, section, seeds, corners, options), setup.spinit,
-                                          [f"{c.name}.{s.state.id}" for c in corners for s in seeds])
-                            for (setup, section, seeds, corners), _tries in pending], ended)
+        outputs = pool.run([spice.Session(setup.cell, section, "OP", spice.op_deck(setup, section, state, seeds, options),
+                                          setup.spinit, [f"{s.corner.name}.{state.id}" for s in seeds])
+                            for (setup, section, state, seeds), _tries in pending], ended)
         again = []
-        for ((setup, section, seeds, corners), tries), out in zip(pending, outputs):
+        for ((setup, section, state, seeds), tries), out in zip(pending, outputs):
             if out.ended:
                 continue
             if tries >= RESTARTS:
-                raise CouldNotRun(f"ngspice session of {setup.cell} ({section}, OP deck) ended without its END line "
-                                  f"{tries + 1} times")
-            else:
-                again.append(((setup, section, seeds, corners), tries + 1))
+                raise CouldNotRun(f"ngspice session of {setup.cell} ({section}, OP deck of {state.when}) ended without "
+                                  f"its END line {tries + 1} times")
+            again.append(((setup, section, state, seeds), tries + 1))
         pending = again
-    return found
 
 
-def read_ops(setup: spice.CellSetup, out: spice.SessionOutput, wanted: list, corners: list) -> dict:
+def read_ops(setup: spice.CellSetup, out: spice.SessionOutput, state, corners: list) -> dict:
     """{(cell, corner name, state id): (OP fields, TIGHT fields, note)} of one op deck's output.
-    A point whose log holds a fallback note or an error gives that note to each of its
-    instances."""
+    A note or an error after a point's marker voids that point alone."""
     found = {}
     for c in corners:
         note = None
@@ -225,9 +208,8 @@ def read_ops(setup: spice.CellSetup, out: spice.SessionOutput, wanted: list, cor
             lines = out.notes.get(marker, []) + out.errors.get(marker, [])
             if lines and note is None:
                 note = f"{which}: {lines[0].strip()}"
-        for state in wanted:
-            key = f"{c.name}.{state.id}"
-            found[(setup.cell, c.name, state.id)] = (out.lines.get(("OP", key)), out.lines.get(("TIGHT", key)), note)
+        key = f"{c.name}.{state.id}"
+        found[(setup.cell, c.name, state.id)] = (out.lines.get(("OP", key)), out.lines.get(("TIGHT", key)), note)
     return found
 
 
@@ -237,8 +219,9 @@ def op_runs(setup: spice.CellSetup, found: dict) -> dict:
 
 
 def _op_run(setup: spice.CellSetup, label: str, op: dict | None, tight: dict | None, note: str | None) -> measure.OpRun:
-    return measure.OpRun(measure.op_point(op, setup.outputs, setup.subckt.devices, label) if op else None,
-                         measure.op_point(tight, setup.outputs, [], label) if tight else None, note)
+    pins = setup.model.inputs
+    return measure.OpRun(measure.op_point(op, setup.outputs, setup.subckt.devices, label, pins) if op else None,
+                         measure.op_point(tight, setup.outputs, [], label, pins) if tight else None, note)
 
 
 def characterize(pool: spice.Pool, setups: list[spice.CellSetup], corners: list[kitmod.Corner],
@@ -313,10 +296,11 @@ def measurement_digest() -> str:
     return digest.hexdigest()
 
 
-def simulator(models: Path, spinit: Path) -> dict:
-    """The part of a stamp that every cell shares: the model files that the decks load (each
-    file the library includes, by content), the kit's spinit and `ngspice -v`."""
-    return {"models_sha256": cache.files_digest(cache.included_files(models)),
+def simulator(library: Path, section: str, spinit: Path) -> dict:
+    """The part of a stamp that every cell of a section shares: the model files that the decks
+    load (the section's block and every file it reads, by content), the kit's spinit and
+    `ngspice -v`."""
+    return {"models_sha256": sections.section_digest(library, section),
             "spinit_sha256": hashlib.sha256(spinit.read_bytes()).hexdigest(),
             "ngspice_sha256": hashlib.sha256(cache.ngspice_version().encode()).hexdigest()}
 

@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit as kitmod
-from . import extract, measure, sequences
+from . import extract, measure, sections, sequences
 from .cellmodel import CellModel
 from .errors import CouldNotRun, InputError
 from .states import State
@@ -25,7 +25,6 @@ DECKS = ROOT / "decks"
 OPTIONS_FILE = DECKS / "options.txt"
 MAX_BLOCKS = 120            # states a session
 MAX_POINTS = 20000          # time points a state's transient
-MAX_INSTANCES = 16          # states an op deck; at 32 the tightened op of sdfxtp_1 left Newton
 PG_SOURCES = ("vpwr", "vpb", "vnb", "vgnd")
 HOLD_SAMPLES = 50           # linearized hold: sample 5 is t_hold/10, sample 50 is t_hold
 
@@ -63,12 +62,17 @@ def num(x: float) -> str:
 
 @dataclass
 class CellSetup:
-    """What every deck of one cell shares: its function model, netlist and node list."""
+    """What every deck of one cell shares: its function model, netlist and node list, and the
+    model library whose sections its decks load from copies under `build`."""
     model: CellModel
     netlist: Path
     subckt: kitmod.Subckt
-    models: Path
+    library: Path
     spinit: Path
+    build: Path
+
+    def section_models(self, section: str) -> Path:
+        return sections.section_copy(self.library, section, self.build)
 
     @property
     def cell(self) -> str:
@@ -100,7 +104,7 @@ def setup_cells(kit: kitmod.Kit, models: list[CellModel], build: Path) -> list[C
                    {q.upper() for q in sub.ports}]
         if missing:
             raise InputError(f"{model.name}: netlist has no port for {', '.join(missing)}")
-        setups.append(CellSetup(model, netlist, sub, kit.models, kit.spinit))
+        setups.append(CellSetup(model, netlist, sub, kit.models, kit.spinit, build.resolve()))
     return setups
 
 
@@ -134,7 +138,9 @@ def _grab(name: str, expr: str) -> list[str]:
     return [f"let x = {expr}", f"set f_{name} = $&x"]
 
 
-def loop_deck(setup: CellSetup, section: str, blocks: list[Block], options: str) -> str:
+def loop_deck(setup: CellSetup, section: str, blocks: list[Block], options: str, models: Path | None = None) -> str:
+    """The loop session of `blocks`, loading the section's copy of the model library, or the
+    file `models` names."""
     pins = setup.model.inputs
     nodes = [n if n in setup.outputs else f"xdut.{n}" for n in loop_nodes(setup)]
     block_tpl = (DECKS / "state_block.sp").read_text()
@@ -167,8 +173,9 @@ def loop_deck(setup: CellSetup, section: str, blocks: list[Block], options: str)
             "hold": num(b.hold), "lets": "\n".join(lets), "fields": " ".join(fields)}))
     sources = [f"V{pin.lower()} {pin.lower()} 0 PWL(0 0 {num(sequences.STEP_S)} 0)" for pin in pins]
     return render((DECKS / "state_loop.sp").read_text(), {
-        "cell": setup.cell, "section": section, "models": setup.models, "netlist": setup.netlist,
-        "options": options, "vdd": num(blocks[0].corner.vdd), "input_sources": "\n".join(sources),
+        "cell": setup.cell, "section": section, "models": models or setup.section_models(section),
+        "netlist": setup.netlist, "options": options, "vdd": num(blocks[0].corner.vdd),
+        "input_sources": "\n".join(sources),
         "dut_ports": " ".join(setup.ports), "subckt": setup.subckt.name,
         "ics": " ".join(f"v({n})=0" for n in nodes), "blocks": "\n".join(frags)})
 
@@ -180,72 +187,71 @@ def loop_nodes(setup: CellSetup) -> list[str]:
 
 @dataclass(frozen=True)
 class Seed:
-    """One instance of the op deck: a state, its final input levels and its node voltages
-    as shares of the supply."""
-    state: State
+    """One corner of an op deck: the state's node voltages at the end of that corner's
+    transient, as shares of the supply."""
+    corner: kitmod.Corner
     shares: dict            # node name (loop_nodes) -> V / VDD
 
 
-def op_deck(setup: CellSetup, section: str, seeds: list[Seed], corners: list[kitmod.Corner],
-            options: str) -> str:
-    """One instance per seed, solved at each corner twice: at the options' tolerances (OP lines,
-    with the device breakdown) and with reltol and vntol tightened (TIGHT lines)."""
-    inst, points = [], []
+def op_deck(setup: CellSetup, section: str, state: State, seeds: list[Seed], options: str) -> str:
+    """One instance of one state, solved at each seed's corner twice: at the options'
+    tolerances (OP lines, with the device breakdown) and with reltol and vntol tightened (TIGHT
+    lines). Each corner moves the supply and the seed by alterparam and reset, so every point
+    is solved as in a fresh deck, whatever other corners the deck holds."""
     names = loop_nodes(setup)
-    for k, seed in enumerate(seeds):
-        tag = f"s{k}"
-        net = {p: f"{p}_{tag}" for p in setup.ports}
-        inputs = dict(seed.state.inputs)
-        inst.append(f"* {seed.state.id}: {seed.state.when}")
-        for src in PG_SOURCES:
-            level = "{vdd}" if src in ("vpwr", "vpb") else "0"
-            inst.append(f"V{src}_{tag} {net[src]} 0 {level}")
-        for pin in setup.model.inputs:
-            inst.append(f"V{pin.lower()}_{tag} {net[pin.lower()]} 0 " + ("{vdd}" if inputs[pin] else "0"))
-        inst.append(f"X{tag} {' '.join(net[p] for p in setup.ports)} {setup.subckt.name}")
-        sets = []
-        for n in names:
-            where = net[n] if n in net else f"x{tag}.{n}"
-            sets.append(f"v({where})={{{seed.shares[n]:.9g}*vdd}}")
-        inst.append(".nodeset " + " ".join(sets))
-        inst.append("")
+    net = {p: p for p in setup.ports}
+    inputs = dict(state.inputs)
+    first = seeds[0]
+    inst = [f"* {state.id}: {state.when}", f".param vdd={num(first.corner.vdd)}"]
+    inst += [f".param seed{k}={first.shares[n]:.9g}" for k, n in enumerate(names)]
+    for src in PG_SOURCES:
+        inst.append(f"V{src} {src} 0 " + ("{vdd}" if src in ("vpwr", "vpb") else "0"))
+    for pin in setup.model.inputs:
+        inst.append(f"V{pin.lower()} {pin.lower()} 0 " + ("{vdd}" if inputs[pin] else "0"))
+    inst.append(f"Xdut {' '.join(net[p] for p in setup.ports)} {setup.subckt.name}")
+    inst.append(".nodeset " + " ".join(f"v({net[n] if n in net else 'xdut.' + n})={{seed{k}*vdd}}"
+                                       for k, n in enumerate(names)))
+
+    base, fields = [], []
+    for src in PG_SOURCES:
+        base += _grab(f"i_{src}", f"-i(v{src})")
+        fields.append(f"i_{src}=$f_i_{src}")
+    for pin in setup.model.inputs:
+        base += _grab(f"iin_{pin.lower()}", f"-i(v{pin.lower()})")
+        fields.append(f"iin_{pin.lower()}=$f_iin_{pin.lower()}")
+    for j, out in enumerate(setup.outputs):
+        base += _grab(f"o{j}", f"v({out})")
+        fields.append(f"o{j}=$f_o{j}")
+    tight_fields = list(fields)
+    breakdown = []
+    for j, (name, _d, _g, _s, _b, model) in enumerate(setup.subckt.devices):
+        for p in measure.DEVICE_PARAMS:
+            breakdown += _grab(f"d{j}_{p}", f"{device_path(name, model, 'xdut')}[{p}]")
+            fields.append(f"d{j}_{p}=$f_d{j}_{p}")
+
     reltol, vntol = option_value("reltol", options), option_value("vntol", options)
     tighter = measure.THRESHOLDS["tightening"]
     point_tpl = (DECKS / "op_point.sp").read_text()
-    loaded = num(corners[0].vdd)
-    for c in corners:
+    points = []
+    for seed in seeds:
+        c = seed.corner
         if c.process != section:
             raise ValueError(f"corner {c.name} is not of section {section}")
-        lets, tight = [], []
-        for k, seed in enumerate(seeds):
-            tag = f"s{k}"
-            base, fields = [], []
-            for src in PG_SOURCES:
-                base += _grab(f"i_{src}", f"-i(v{src}_{tag})")
-                fields.append(f"i_{src}=$f_i_{src}")
-            for j, out in enumerate(setup.outputs):
-                base += _grab(f"o{j}", f"v({out}_{tag})")
-                fields.append(f"o{j}=$f_o{j}")
-            tight += base + [f"echo TIGHT {setup.cell} {c.name} {seed.state.id} " + " ".join(fields)]
-            breakdown = []
-            for j, (name, _d, _g, _s, _b, model) in enumerate(setup.subckt.devices):
-                for p in measure.DEVICE_PARAMS:
-                    breakdown += _grab(f"d{j}_{p}", f"{device_path(name, model, 'x' + tag)}[{p}]")
-                    fields.append(f"d{j}_{p}=$f_d{j}_{p}")
-            lets += base + breakdown + [f"echo OP {setup.cell} {c.name} {seed.state.id} " + " ".join(fields)]
-        # The deck starts at the first corner's vdd, so only a change of supply needs the
-        # circuit reloaded, which costs about as much as the first load.
-        supply = "" if num(c.vdd) == loaded else f"alterparam vdd={num(c.vdd)}\nreset"
-        loaded = num(c.vdd)
+        # The first point is the deck as loaded; every other moves supply and seed, and
+        # reset then reloads the circuit with them.
+        moves = []
+        if seed is not first:
+            moves = [f"alterparam vdd={num(c.vdd)}"] + \
+                [f"alterparam seed{k}={seed.shares[n]:.9g}" for k, n in enumerate(names)] + ["reset"]
         points.append(render(point_tpl, {
-            "corner": c.name, "supply": supply, "temp": num(c.temp),
+            "corner": c.name, "moves": "\n".join(moves), "temp": num(c.temp),
             "reltol": num(reltol), "vntol": num(vntol),
             "reltol_tight": num(reltol / tighter), "vntol_tight": num(vntol / tighter),
-            "lets": "\n".join(lets), "lets_tight": "\n".join(tight)}))
+            "lets": "\n".join(base + breakdown + [f"echo OP {setup.cell} {c.name} {state.id} " + " ".join(fields)]),
+            "lets_tight": "\n".join(base + [f"echo TIGHT {setup.cell} {c.name} {state.id} " + " ".join(tight_fields)])}))
     return render((DECKS / "op_check.sp").read_text(), {
-        "cell": setup.cell, "section": section, "models": setup.models, "netlist": setup.netlist,
-        "options": options, "vdd": num(corners[0].vdd), "instances": "\n".join(inst),
-        "points": "\n".join(points)})
+        "cell": setup.cell, "section": section, "models": setup.section_models(section), "netlist": setup.netlist,
+        "options": options, "instance": "\n".join(inst), "points": "\n".join(points)})
 
 
 # ---------------------------------------------------------------- output
@@ -341,13 +347,14 @@ def run_deck(deck_text: str, spinit: Path, run_dir: Path | None = None) -> str:
     exe = shutil.which("ngspice")
     if exe is None:
         raise CouldNotRun("ngspice is not on PATH")
-    # One pipe for both streams, line-buffered, so that each error line lands inside the
-    # block it belongs to.
+    # One pipe for both streams, unbuffered: ngspice writes its notes to stderr unbuffered
+    # and its echoes to stdout through a buffer, so a buffered stdout lets a later point's
+    # note land inside an earlier point's block.
     stdbuf = shutil.which("stdbuf")
     if stdbuf is None:
         raise CouldNotRun("stdbuf (coreutils) is not on PATH")
     worker = os.getpid()
-    proc = subprocess.run([stdbuf, "-oL", "-eL", exe, "-b", "session.sp"], cwd=folder,
+    proc = subprocess.run([stdbuf, "-o0", "-e0", exe, "-b", "session.sp"], cwd=folder,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, check=False,
                           env={**os.environ, "OMP_NUM_THREADS": "1"}, preexec_fn=lambda: die_with_parent(worker))
     return proc.stdout

@@ -50,7 +50,8 @@ def tt_run(tmp_path_factory):
     tt_100C_1v80: its build folder, both tt_025C_1v80 files and the state tables of each corner.
     The second run writes no library, because the other cells have no table at 100 C."""
     top = tmp_path_factory.mktemp("tt_run")
-    argv = ["characterize", "--build", str(top / "build"), "--out", str(top / "lib"), "--jobs", "2"]
+    argv = ["characterize", "--corner", "tt_025C_1v80", "--build", str(top / "build"), "--out", str(top / "lib"),
+            "--jobs", "2"]
     assert cli.main(argv) == 0
     assert cli.main(argv + ["--cell", "inv_1", "--corner", "tt_100C_1v80"]) == 1
     name = cli.lib_name("tt_025C_1v80")

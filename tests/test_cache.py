@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from leakwatch import cache, kit, measure, results, spice
+from leakwatch import cache, kit, measure, results, sections, spice
 from leakwatch.errors import CouldNotRun, InputError
 
 TT = kit.parse_corner("tt_025C_1v80")
@@ -63,9 +63,9 @@ def test_second_run_reads_every_block_and_runs_nothing(setups, tmp_path, logged)
     store = cache.Cache(tmp_path / "cache")
     first = run(setups["inv_1"], [TT], store, tmp_path)
     assert len(list((tmp_path / "cache").glob("*.json"))) == 2
-    assert len(sessions("loop")) == 1 and len(sessions("op")) == 1
+    assert len(sessions("loop")) == 1 and sessions("op") == [["s0_"], ["s1_"]]      # an op deck a state
     second = run(setups["inv_1"], [TT], store, tmp_path)
-    assert len(sessions("loop")) == 1 and len(sessions("op")) == 1
+    assert len(sessions("loop")) == 1 and len(sessions("op")) == 2
     assert currents(second) == currents(first)
     for key, (_t, _e, op) in second.items():
         assert op.solved and op.op.currents == first[key][2].op.currents
@@ -79,7 +79,7 @@ def test_one_more_corner_runs_only_that_corners_states(setups, tmp_path, logged)
     loops = sessions("loop")
     assert len(loops) == 2
     assert loops[1] and all(tag.startswith("tt_100C_1v80.") for tag in loops[1])
-    assert len(sessions("op")) == 2
+    assert len(sessions("op")) == 4
 
 
 def test_same_netlist_elsewhere_reads_the_cache(setups, tmp_path, logged):
@@ -122,9 +122,9 @@ def test_changed_include_file_runs_again(setups, sky130, tmp_path, logged):
     extra.write_text("* nothing yet\n")
     models = tmp_path / "models.spice"
     models.write_text(f'.lib tt\n.lib "{sky130.models}" tt\n.include "{extra}"\n.endl tt\n')
-    setup = dataclasses.replace(setups["inv_1"], models=models)
+    setup = dataclasses.replace(setups["inv_1"], library=models)
     run(setup, [TT], store, tmp_path)
-    assert extra in cache.included_files(models) and sky130.models in cache.included_files(models)
+    assert extra in sections.section_files(models, "tt") and sky130.models in sections.section_files(models, "tt")
     extra.write_text("* one more line\n")
     run(setup, [TT], store, tmp_path)
     assert len(sessions("loop")) == 2
@@ -191,10 +191,8 @@ def test_unreadable_entry_is_a_miss_that_runs_again_and_is_replaced(setups, tmp_
         assert f"note: cache entry {entry} does not parse" in capfd.readouterr().err
         assert len(sessions("loop")) == 2 + k                 # the one block again, not both
         assert len(sessions("loop")[-1]) == 1
-        # the same block again; its op, solved now without its deck-mate, may differ in the last
-        # digits (R56), so only the transient is compared
-        again, before = json.loads(entry.read_text()), json.loads(good)
-        assert again["key"] == before["key"] and again["state_line"] == before["state_line"]
+        # the same block again, alone in its loop session and with an op deck of its own as before
+        assert json.loads(entry.read_text()) == json.loads(good)
 
 
 def test_no_cache_reads_nothing_and_writes_fresh_entries(setups, tmp_path, logged):

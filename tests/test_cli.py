@@ -37,7 +37,7 @@ def folders(tmp_path, monkeypatch):
 
 def characterize(folders, *extra: str) -> list[str]:
     build, out = folders
-    return ["characterize", "--build", str(build), "--out", str(out), "--jobs", "1", *extra]
+    return ["characterize", "--corner", "tt_025C_1v80", "--build", str(build), "--out", str(out), "--jobs", "1", *extra]
 
 
 # ---------------------------------------------------------------- characterize
@@ -168,8 +168,11 @@ def test_kit_median_without_the_state_tables(capsys, folders, tmp_path, tt_run):
 # ---------------------------------------------------------------- corners, counts and limits (R39, R41)
 
 @pytest.mark.parametrize("corner, names", [("tt_025C_9v99", ["9.99 V", "1.28 to 1.95 V"]),
-                                           ("tt_200C_1v80", ["200 C", "-40 to 100 C"]),
-                                           ("ss_n45C_1v28", ["-45 C", "-40 to 100 C"])])
+                                           ("tt_025C_1v27", ["1.27 V", "1.28 to 1.95 V"]),
+                                           ("tt_025C_1v96", ["1.96 V", "1.28 to 1.95 V"]),
+                                           ("tt_200C_1v80", ["200 C", "-40 to 125 C"]),
+                                           ("tt_126C_1v80", ["126 C", "-40 to 125 C"]),
+                                           ("ss_n41C_1v28", ["-41 C", "-40 to 125 C"])])
 def test_corner_outside_the_shipped_box(capsys, folders, corner, names):
     fails_with_one_line(capsys, characterize(folders, "--corner", corner, "--cell", "inv_1"), corner, *names)
     build, out = folders
@@ -224,7 +227,8 @@ def test_build_folder_that_cannot_be_made_is_one_line(capsys, tmp_path, monkeypa
     monkeypatch.chdir(tmp_path)
     (tmp_path / "plain_file").write_text("not a folder\n")
     build = tmp_path / "plain_file" / "build"
-    line = fails_with_one_line(capsys, ["characterize", "--build", str(build), "--out", str(tmp_path / "out"),
+    line = fails_with_one_line(capsys, ["characterize", "--corner", "tt_025C_1v80", "--build", str(build),
+                                        "--out", str(tmp_path / "out"),
                                         "--cell", "inv_1", "--jobs", "1"], str(tmp_path / "plain_file"))
     assert line.endswith("not written: inv_1")
     assert not (tmp_path / "out").exists()

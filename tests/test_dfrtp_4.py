@@ -102,22 +102,26 @@ def test_r21_cleared_states_close_kcl_with_reset_b_inside_the_floor(setups, enum
                                    op=op, expected=results.expected_outputs(setup.model, s),
                                    devices=setup.subckt.devices, port_volts=results.port_volts(s, TT.vdd),
                                    gmin=spice.option_value("gmin"))
-        assert measure.kcl(tran.currents)[0], (s.when, tran.currents)
-        assert measure.kcl(written.currents)[0], (s.when, written.currents)
+        assert measure.kcl(tran.currents, tran.inputs)[0], (s.when, tran.currents)
+        assert written.written_from == "op" and measure.kcl(written.currents, op.op.inputs)[0], (s.when, written.currents)
 
 
-def test_r24_op_deck_loads_the_models_once_for_every_state(setups, enumerated):
+def test_r56_op_deck_holds_one_instance_and_moves_it_between_corners(setups, enumerated):
     setup = setups["dfrtp_4"]
-    seeds = [spice.Seed(s, {n: 0.5 for n in spice.loop_nodes(setup)}) for s in enumerated["dfrtp_4"][0]]
-    text = spice.op_deck(setup, "tt", seeds, [TT], spice.options_text())
-    assert len(re.findall(r"^\.lib ", text, re.M | re.I)) == 1
-    assert re.findall(r"^X(\S+) ", text, re.M) == [f"s{k}" for k in range(12)]
+    hot = kit.parse_corner("tt_100C_1v80")
+    seeds = [spice.Seed(c, {n: 0.5 for n in spice.loop_nodes(setup)}) for c in (TT, hot)]
+    text = spice.op_deck(setup, "tt", enumerated["dfrtp_4"][0][0], seeds, spice.options_text())
+    assert re.findall(r"^\.lib (\S+) ", text, re.M | re.I) == [f'"{setup.section_models("tt")}"']
+    assert setup.section_models("tt").name == "tt.lib.spice"
+    assert re.findall(r"^X(\S+) ", text, re.M) == ["dut"]
+    # the second corner moves supply and seed, then reloads; the first is the deck as loaded
+    assert text.count("\nreset\n") == 1 and text.index("BEGIN tt_025C_1v80") < text.index("alterparam vdd=1.8")
+    assert text.count("option temp=") == 2 and "gminsteps=0 srcsteps=0" in text
 
 
-def test_r24_one_op_session_solves_every_state(enumerated, round_at_tt):
+def test_r56_one_op_session_a_state_solves_it(enumerated, round_at_tt):
     found, sessions = round_at_tt
-    ids = " ".join(sorted(s.id for s in enumerated["dfrtp_4"][0]))
-    assert sessions == [f"{ids} | {ids}"]
+    assert sorted(sessions) == sorted(f"{s.id} | {s.id}" for s in enumerated["dfrtp_4"][0])
     for s in enumerated["dfrtp_4"][0]:
         op = found[("dfrtp_4", TT.name, s.id)][2]
         assert op.solved and op.note is None, (s.when, op.note)

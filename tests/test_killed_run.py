@@ -43,9 +43,9 @@ def entries_by_cell(folder: Path) -> dict[str, set]:
 
 
 @pytest.mark.parametrize("sig", [signal.SIGKILL, signal.SIGTERM])
-def test_killed_run_keeps_the_first_cells_entries_and_leaves_no_process(tmp_path, monkeypatch, sig):
-    # One worker, so inv_1's op deck ends while nand2_1's is still loading the models.
-    argv = ["characterize", "--cell", "inv_1", "--cell", "nand2_1", "--jobs", "1",
+def test_killed_run_keeps_the_first_cells_entries_and_leaves_no_process(tmp_path, monkeypatch, enumerated, sig):
+    # One worker, so inv_1's two op decks end before dfbbp_1's twenty, one after another.
+    argv = ["characterize", "--corner", "tt_025C_1v80", "--cell", "inv_1", "--cell", "dfbbp_1", "--jobs", "1",
             "--build", str(tmp_path / "build"), "--out", str(tmp_path / "lib")]
     run = subprocess.Popen([sys.executable, "-m", "leakwatch", *argv], cwd=tmp_path, start_new_session=True,
                            stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
@@ -68,11 +68,11 @@ def test_killed_run_keeps_the_first_cells_entries_and_leaves_no_process(tmp_path
             break
         time.sleep(0.1)
     assert left == {}
-    assert len(kept["inv_1"]) == 2 and len(kept.get("nand2_1", ())) < 4
+    assert len(kept["inv_1"]) == 2 and len(kept.get("dfbbp_1", ())) < 20
     if sig != signal.SIGKILL:
         return
 
-    # the rerun simulates nand2_1's states only
+    # the rerun simulates the dfbbp_1 states that have no entry, and nothing else
     log = tmp_path / "sessions.txt"
     real = spice.run_deck
 
@@ -89,6 +89,6 @@ def test_killed_run_keeps_the_first_cells_entries_and_leaves_no_process(tmp_path
     monkeypatch.setattr(spice, "run_deck", run_deck)
     assert cli.main(argv) == 1                  # no library: the other six cells have no table
     ran = [line.split() for line in log.read_text().splitlines()]
-    assert {cell for _kind, cell, *_blocks in ran} == {"nand2_1"}
+    assert {cell for _kind, cell, *_blocks in ran} == {"dfbbp_1"}
     loops = {tag for kind, _cell, *blocks in ran if kind == "loop" for tag in blocks}
-    assert loops == {f"tt_025C_1v80.{s}" for s in ("s00_", "s01_", "s10_", "s11_")} - kept.get("nand2_1", set())
+    assert loops == {f"tt_025C_1v80.{s.id}" for s in enumerated["dfbbp_1"][0]} - kept.get("dfbbp_1", set())

@@ -234,3 +234,10 @@ def test_read_shipped_garbled(tmp_path, what):
     with pytest.raises(InputError) as exc:
         kit.read_shipped(p, ["inv_1"])
     assert one_line(exc)
+
+
+@pytest.mark.parametrize("name", ["tt_125C_1v95", "sf_n40C_1v28", "fs_110C_1v85", "ff_125C_1v28"])
+def test_corner_at_the_edge_of_the_box_of_direct_runs(name):
+    # -40 to 125 C (the device models' range) and 1.28 to 1.95 V; outside, tests/test_cli.py
+    corner = kit.parse_corner(name)
+    assert kit.check_corner(corner, {}) == corner

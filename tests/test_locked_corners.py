@@ -45,23 +45,31 @@ def test_every_locked_corner_has_a_lib_or_a_row(files):
     assert corner_problems(*files) == []
 
 
-def test_a_corner_dropped_from_a_copy_of_the_list_fails(files):
+def without_lib(configuration: str, corner: str) -> str:
+    """The configuration with one corner's entry taken out."""
+    entry = re.search(rf'\[\[corner\]\]\nname = "{corner}"\nlib = \[[^\]]*\]\n', configuration)
+    assert entry, corner
+    return configuration[:entry.start()] + configuration[entry.end():]
+
+
+def test_a_corner_dropped_from_a_copy_of_the_configuration_fails(files):
     limits, configuration, pending = files
-    dropped = "\n".join(ln for ln in pending.splitlines() if not ln.startswith("unbuilt:corner:ss_n40C_1v28 "))
-    assert corner_problems(limits, configuration, dropped) == ["ss_n40C_1v28 has neither a lib nor an unbuilt:corner: row"]
+    assert corner_problems(limits, without_lib(configuration, "ss_n40C_1v28"), pending) == [
+        "ss_n40C_1v28 has neither a lib nor an unbuilt:corner: row"]
+
+
+def test_a_corner_dropped_with_its_row_passes_and_without_tool_fails(files):
+    limits, configuration, pending = files
+    dropped = without_lib(configuration, "ff_100C_1v65")
+    assert corner_problems(limits, dropped, pending + "unbuilt:corner:ff_100C_1v65  tool: a reason\n") == []
+    assert corner_problems(limits, dropped, pending + "unbuilt:corner:ff_100C_1v65  a reason\n") == [
+        "the unbuilt:corner: row of ff_100C_1v65 does not start with 'tool:'"]
 
 
 def test_a_built_corner_that_keeps_its_row_fails(files):
     limits, configuration, pending = files
     row = "unbuilt:corner:tt_025C_1v80  tool: a row left behind\n"
     assert corner_problems(limits, configuration, pending + row) == ["tt_025C_1v80 has a lib and an unbuilt:corner: row"]
-
-
-def test_a_row_without_its_tool_reason_fails(files):
-    limits, configuration, pending = files
-    plain = re.sub(r"^(unbuilt:corner:ff_100C_1v65\s+)tool: ", r"\1", pending, flags=re.M)
-    assert corner_problems(limits, configuration, plain) == [
-        "the unbuilt:corner: row of ff_100C_1v65 does not start with 'tool:'"]
 
 
 def test_a_row_or_lib_of_no_locked_corner_fails(files):

@@ -113,7 +113,7 @@ def test_options_equal_the_signoff_configuration():
     conf = tomllib.loads((ROOT / "signoff" / "leakwatch.toml").read_text())
     assert conf["spice"]["options"] == spice.options_text()
     opts = spice.options_text().split()
-    assert "gmin=1e-18" in opts and "method=gear" in opts
+    assert "gmin=1e-20" in opts and "method=gear" in opts
 
 
 # ---------------------------------------------------------------- release rule (R13, R16, R19)
@@ -314,8 +314,8 @@ def test_garbled_leakage_current_is_bad_input(tt_run, tmp_path, cut, match):
 # ---------------------------------------------------------------- runs of part of the library (R40)
 
 def characterize(tmp_path, *extra: str) -> list[str]:
-    return ["characterize", "--build", str(tmp_path / "b"), "--out", str(tmp_path / "lib"), "--limit-pct", "25",
-            *extra]
+    return ["characterize", "--corner", TT, "--build", str(tmp_path / "b"), "--out", str(tmp_path / "lib"),
+            "--limit-pct", "25", *extra]
 
 
 def last_line(text: str) -> str:

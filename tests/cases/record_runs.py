@@ -13,27 +13,34 @@ from leakwatch import cellmodel, kit, measure, sequences, spice, states  # noqa:
 HERE = Path(__file__).resolve().parent
 TT = kit.parse_corner("tt_025C_1v80")
 SS = kit.parse_corner("ss_n40C_1v28")
+SS_HOT = kit.parse_corner("ss_100C_1v60")
+SS_WARM = kit.parse_corner("ss_100C_1v40")
+THREE_CORNERS = "dlxtn_2_ss_three_corners.txt"
+FALLS_BACK = "D&!GATE_N"       # its op falls back at ss_n40C_1v28 and solves at 100 C
 OPTIONS = spice.options_text()
 TRAP = OPTIONS.replace("method=gear", "method=trap")
 KEEP = re.compile(r"^(BEGIN |END$|STATE |OP |TIGHT |Note:|Warning:|Error|doAnalyses)", re.I)
 
-# file, cell, corner, states (None: every reachable one), hold in s, options, what it shows
+# file, cell, corners, states (None: every reachable one), hold in s, options, what it shows
 CASES = [
-    ("dlxtn_2_tt_10s.txt", "dlxtn_2", TT, None, 10.0, OPTIONS,
+    ("dlxtn_2_tt_10s.txt", "dlxtn_2", [TT], None, 10.0, OPTIONS,
      "dlxtn_2, every state at tt_025C_1v80, held 10 s: each transient approaches its op"),
-    ("inv_1_tt_10s.txt", "inv_1", TT, None, 10.0, OPTIONS,
+    ("inv_1_tt_10s.txt", "inv_1", [TT], None, 10.0, OPTIONS,
      "inv_1, every state at tt_025C_1v80, held 10 s: VPB of !A reads round-off"),
-    ("dlxtn_2_hold_10us.txt", "dlxtn_2", TT, None, 1e-5, OPTIONS,
+    ("dlxtn_2_hold_10us.txt", "dlxtn_2", [TT], None, 1e-5, OPTIONS,
      "dlxtn_2, every state at tt_025C_1v80, held 10 us: the transient has not settled"),
-    ("dfrtp_4_reset_b_10us.txt", "dfrtp_4", TT, ["!CLK&D&RESET_B&!Q"], 1e-5, OPTIONS,
+    ("dfrtp_4_reset_b_10us.txt", "dfrtp_4", [TT], ["!CLK&D&RESET_B&!Q"], 1e-5, OPTIONS,
      "dfrtp_4 !CLK&D&RESET_B&!Q at tt_025C_1v80, held 10 us: RESET_B still carries displacement current"),
-    ("inv_1_trap_1s.txt", "inv_1", TT, None, 1.0, TRAP,
+    ("inv_1_trap_1s.txt", "inv_1", [TT], None, 1.0, TRAP,
      "inv_1, every state at tt_025C_1v80, held 1 s with the trapezoidal rule"),
-    ("dlxtn_2_ss_n40C_1v28_10s.txt", "dlxtn_2", SS, None, 10.0, OPTIONS,
-     "dlxtn_2, every state at ss_n40C_1v28, held 10 s: the op deck falls back, and each state runs "
-     "again alone"),
-    ("dlxtn_2_ss_n40C_1v28_10us.txt", "dlxtn_2", SS, None, 1e-5, OPTIONS,
+    ("dlxtn_2_ss_n40C_1v28_10s.txt", "dlxtn_2", [SS], None, 10.0, OPTIONS,
+     "dlxtn_2, every state at ss_n40C_1v28, held 10 s: some ops fall back, and those states are written "
+     "from their settled transients"),
+    ("dlxtn_2_ss_n40C_1v28_10us.txt", "dlxtn_2", [SS], None, 1e-5, OPTIONS,
      "dlxtn_2, every state at ss_n40C_1v28, held 10 us: transients still moving"),
+    (THREE_CORNERS, "dlxtn_2", [SS_HOT, SS, SS_WARM], [FALLS_BACK], 10.0, OPTIONS,
+     f"dlxtn_2 {FALLS_BACK} at three ss corners in one loop session and one op deck: the op falls back at "
+     "the middle corner, ss_n40C_1v28, alone"),
 ]
 
 
@@ -41,32 +48,28 @@ def kept(text: str) -> list[str]:
     return [ln.strip() for ln in text.splitlines() if KEEP.match(ln.strip())]
 
 
-def record(name, cell, corner, wanted, hold, options, about, k, shipped):
+def record(name, cell, corners, wanted, hold, options, about, k, shipped):
     model = cellmodel.build(cell, shipped.cells[cell])
     reachable, _ = states.enumerate_states(model)
     picked = [s for s in reachable if wanted is None or s.when in wanted]
+    section = corners[0].process
     sections = []
     with tempfile.TemporaryDirectory() as tmp:
         setup = spice.setup_cell(k, model, Path(tmp))
-        blocks = [spice.Block(corner, s, sequences.plan(model, s), hold) for s in picked]
-        text = spice.run_deck(spice.loop_deck(setup, corner.process, blocks, options), k.spinit, Path(tmp) / "loop")
+        blocks = [spice.Block(c, s, sequences.plan(model, s), hold) for c in corners for s in picked]
+        text = spice.run_deck(spice.loop_deck(setup, section, blocks, options), k.spinit, Path(tmp) / "loop")
         sections.append(("loop", text))
         loop = spice.parse_output(text, cell, ("STATE",))
-        seeds = []
-        for s in picked:
-            fields = loop.lines[("STATE", f"{corner.name}.{s.id}")]
-            tran = measure.transient(fields, spice.loop_nodes(setup), model.inputs, s.when)
-            seeds.append(spice.Seed(s, {n: v / corner.vdd for n, v in tran.volts.items()}))
-        deck = spice.op_deck(setup, corner.process, seeds, [corner], options)
-        text = spice.run_deck(deck, k.spinit, Path(tmp) / "op")
-        sections.append(("op", text))
 
-        # a fallback or an error voids every instance: each runs again alone
-        out = spice.parse_output(text, cell, ("OP", "TIGHT"))
-        if len(seeds) > 1 and (out.notes or [m for m in out.errors if m is not None]):
-            for seed in seeds:
-                deck = spice.op_deck(setup, corner.process, [seed], [corner], options)
-                sections.append((f"op {seed.state.id}", spice.run_deck(deck, k.spinit, Path(tmp) / "op")))
+        # one op deck a state, over the corners of the loop
+        for s in picked:
+            seeds = []
+            for c in corners:
+                tran = measure.transient(loop.lines[("STATE", f"{c.name}.{s.id}")], spice.loop_nodes(setup),
+                                         model.inputs, s.when)
+                seeds.append(spice.Seed(c, {n: v / c.vdd for n, v in tran.volts.items()}))
+            deck = spice.op_deck(setup, section, s, seeds, options)
+            sections.append((f"op {s.id}", spice.run_deck(deck, k.spinit, Path(tmp) / "op")))
     lines = [f"# Generated by `python tests/cases/record_runs.py`: {about}.",
              f"# Options: {options}"]
     for title, text in sections:

@@ -13,6 +13,6 @@ Every state of the characterised file against the kit's tt leakage_power of the 
 | sdlclkp_1 | 42.6 | `CLK&GATE&!SCE&GCLK` | 19.04 | `!CLK&!GATE&!SCE` | 8.174 | no |
 | dfrtp_4 | 112.3 | `CLK&D&RESET_B&!Q` | 28.44 | `CLK&!D&RESET_B&Q` | 16.2 | no |
 | inv_1 | 39.4 | `A` | 2.708 | `!A` | 0.2049 | yes |
-| nand2_1 | 30.2 | `A&B` | 5.414 | `!A&!B` | 0.0176 | yes |
+| nand2_1 | 30.2 | `A&B` | 5.414 | `!A&!B` | 0.01752 | yes |
 
 Recomputed from the released file: 0 cell(s) of use case 1, 0 over the 25 % limit.

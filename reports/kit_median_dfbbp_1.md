@@ -12,19 +12,19 @@ GIDL is the gate-induced drain and source leakage of all devices (BSIM4 igidl + 
 |---|---|---|---|---|---|---|---|---|---|
 | `!CLK&!D&!RESET_B&!SET_B` | `!SET_B&!RESET_B&!CLK&!D&Q&!Q_N` | 12.61 | 12.43 | +1.4 | 0.3165 | 6.689 | 95 | X17 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `!CLK&!D&!RESET_B&SET_B` | `SET_B&!RESET_B&!CLK&!D&!Q&Q_N` | 19.17 | 11.35 | +68.9 | 0.2874 | 10.36 | 97 | X10 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
-| `!CLK&!D&RESET_B&!SET_B` | `!SET_B&RESET_B&!CLK&!D&Q&!Q_N` | 15.1 | 13.7 | +10.2 | 0.2704 | 8.117 | 97 | X17 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
-| `!CLK&!D&RESET_B&SET_B&!Q` | `SET_B&RESET_B&!CLK&!D&!Q&Q_N` | 21.71 | 13.7 | +58.5 | 0.272 | 11.79 | 98 | X10 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
-| `!CLK&!D&RESET_B&SET_B&Q` | `SET_B&RESET_B&!CLK&!D&Q&!Q_N` | 22.08 | 15.14 | +45.8 | 0.4319 | 11.83 | 96 | X17 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
-| `!CLK&D&!RESET_B&!SET_B` | `!SET_B&!RESET_B&!CLK&D&Q&!Q_N` | 20.58 | 12.3 | +67.3 | 0.2472 | 11.19 | 98 | X17 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
+| `!CLK&!D&RESET_B&!SET_B` | `!SET_B&RESET_B&!CLK&!D&Q&!Q_N` | 15.1 | 13.7 | +10.2 | 0.2703 | 8.117 | 97 | X17 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
+| `!CLK&!D&RESET_B&SET_B&!Q` | `SET_B&RESET_B&!CLK&!D&!Q&Q_N` | 21.71 | 13.7 | +58.5 | 0.2719 | 11.79 | 98 | X10 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
+| `!CLK&!D&RESET_B&SET_B&Q` | `SET_B&RESET_B&!CLK&!D&Q&!Q_N` | 22.07 | 15.14 | +45.8 | 0.4319 | 11.83 | 96 | X17 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
+| `!CLK&D&!RESET_B&!SET_B` | `!SET_B&!RESET_B&!CLK&D&Q&!Q_N` | 20.58 | 12.3 | +67.3 | 0.2471 | 11.19 | 98 | X17 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `!CLK&D&!RESET_B&SET_B` | `SET_B&!RESET_B&!CLK&D&!Q&Q_N` | 24.7 | 11.47 | +115.3 | 0.2616 | 13.46 | 98 | X10 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
-| `!CLK&D&RESET_B&!SET_B` | `!SET_B&RESET_B&!CLK&D&Q&!Q_N` | 23.03 | 13.17 | +74.9 | 0.1805 | 12.61 | 99 | X17 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
+| `!CLK&D&RESET_B&!SET_B` | `!SET_B&RESET_B&!CLK&D&Q&!Q_N` | 23.03 | 13.17 | +74.9 | 0.1804 | 12.61 | 99 | X17 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `!CLK&D&RESET_B&SET_B&!Q` | `SET_B&RESET_B&!CLK&D&!Q&Q_N` | 23.5 | 14.61 | +60.8 | 0.4862 | 12.57 | 96 | X10 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `!CLK&D&RESET_B&SET_B&Q` | `SET_B&RESET_B&!CLK&D&Q&!Q_N` | 23.81 | 15.49 | +53.6 | 0.611 | 12.61 | 95 | X17 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `CLK&!D&!RESET_B&!SET_B` | `!SET_B&!RESET_B&CLK&!D&Q&!Q_N` | 16.77 | 12.92 | +29.8 | 0.3217 | 8.994 | 96 | X13 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `CLK&!D&!RESET_B&SET_B` | `SET_B&!RESET_B&CLK&!D&!Q&Q_N` | 19.3 | 11.67 | +65.4 | 0.3625 | 10.36 | 97 | X10 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `CLK&!D&RESET_B&!SET_B` | `!SET_B&RESET_B&CLK&!D&Q&!Q_N` | 19.22 | 13.78 | +39.5 | 0.255 | 10.42 | 98 | X13 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
-| `CLK&!D&RESET_B&SET_B&!Q` | `SET_B&RESET_B&CLK&!D&!Q&Q_N` | 21.85 | 14.02 | +55.8 | 0.3471 | 11.79 | 97 | X10 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
-| `CLK&!D&RESET_B&SET_B&Q` | `SET_B&RESET_B&CLK&!D&Q&!Q_N` | 19.99 | 16.11 | +24.1 | 0.6856 | 10.42 | 94 | X13 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
+| `CLK&!D&RESET_B&SET_B&!Q` | `SET_B&RESET_B&CLK&!D&!Q&Q_N` | 21.85 | 14.02 | +55.8 | 0.347 | 11.79 | 97 | X10 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
+| `CLK&!D&RESET_B&SET_B&Q` | `SET_B&RESET_B&CLK&!D&Q&!Q_N` | 20 | 16.11 | +24.1 | 0.6856 | 10.42 | 94 | X13 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `CLK&D&!RESET_B&!SET_B` | `!SET_B&!RESET_B&CLK&D&Q&!Q_N` | 24.74 | 12.5 | +97.9 | 0.2504 | 13.49 | 98 | X30 pfet_01v8_hvt w=0.42 GIDL | 4.497 |
 | `CLK&D&!RESET_B&SET_B` | `SET_B&!RESET_B&CLK&D&!Q&Q_N` | 27.42 | 12.67 | +116.4 | 0.3772 | 14.86 | 97 | X10 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `CLK&D&RESET_B&!SET_B` | `!SET_B&RESET_B&CLK&D&Q&!Q_N` | 27.19 | 13.37 | +103.4 | 0.1837 | 14.92 | 99 | X30 pfet_01v8_hvt w=0.42 GIDL | 4.497 |

@@ -13,7 +13,7 @@ GIDL is the gate-induced drain and source leakage of all devices (BSIM4 igidl + 
 | `!D&!GATE_N` | `!D&!GATE_N&!Q` | 12.47 | 8.239 | +51.3 | 0.195 | 6.732 | 97 | X4 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `!D&GATE_N&!Q` | `!D&GATE_N&!Q` | 12.51 | 8.16 | +53.3 | 0.1927 | 6.757 | 97 | X14 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `!D&GATE_N&Q` | `!D&GATE_N&Q` | 5.925 | 7.186 | -17.5 | 0.3632 | 2.929 | 89 | X15 pfet_01v8_hvt w=1 GIDL | 1.499 |
-| `D&!GATE_N` | `D&!GATE_N&Q` | 8.383 | 8.107 | +3.4 | 0.3005 | 4.357 | 94 | X15 pfet_01v8_hvt w=1 GIDL | 1.499 |
+| `D&!GATE_N` | `D&!GATE_N&Q` | 8.384 | 8.107 | +3.4 | 0.3005 | 4.357 | 94 | X15 pfet_01v8_hvt w=1 GIDL | 1.499 |
 | `D&GATE_N&!Q` | `D&GATE_N&!Q` | 15.04 | 9.609 | +56.5 | 0.1697 | 8.185 | 98 | X14 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `D&GATE_N&Q` | `D&GATE_N&Q` | 8.384 | 8.013 | +4.6 | 0.3005 | 4.357 | 94 | X15 pfet_01v8_hvt w=1 GIDL | 1.499 |
 

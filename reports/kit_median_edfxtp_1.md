@@ -12,17 +12,17 @@ GIDL is the gate-induced drain and source leakage of all devices (BSIM4 igidl + 
 |---|---|---|---|---|---|---|---|---|---|
 | `!CLK&!D&!DE&!Q` | `!CLK&!D&!DE&!Q` | 10.72 | 11.45 | -6.4 | 0.147 | 5.807 | 97 | X6 pfet_01v8_hvt w=1 GIDL | 1.499 |
 | `!CLK&!D&!DE&Q` | `!CLK&!D&!DE&Q` | 14.12 | 6.793 | +107.8 | 0.335 | 7.508 | 96 | X13 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
-| `!CLK&!D&DE&!Q` | `!CLK&!D&DE&!Q` | 13.24 | 12.15 | +9.0 | 0.1224 | 7.236 | 98 | X6 pfet_01v8_hvt w=1 GIDL | 1.499 |
-| `!CLK&!D&DE&Q` | `!CLK&!D&DE&Q` | 12.4 | 6.992 | +77.4 | 0.2546 | 6.636 | 96 | X13 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
+| `!CLK&!D&DE&!Q` | `!CLK&!D&DE&!Q` | 13.24 | 12.15 | +9.0 | 0.1224 | 7.235 | 98 | X6 pfet_01v8_hvt w=1 GIDL | 1.499 |
+| `!CLK&!D&DE&Q` | `!CLK&!D&DE&Q` | 12.4 | 6.992 | +77.4 | 0.2545 | 6.637 | 96 | X13 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `!CLK&D&!DE&!Q` | `!CLK&D&!DE&!Q` | 10.75 | 11.66 | -7.8 | 0.1675 | 5.807 | 97 | X6 pfet_01v8_hvt w=1 GIDL | 1.499 |
 | `!CLK&D&!DE&Q` | `!CLK&D&!DE&Q` | 16.55 | 5.466 | +202.9 | 0.3314 | 8.865 | 96 | X13 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `!CLK&D&DE&!Q` | `!CLK&D&DE&!Q` | 17.59 | 14.4 | +22.2 | 0.2386 | 9.536 | 98 | X16 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `!CLK&D&DE&Q` | `!CLK&D&DE&Q` | 19.08 | 7.869 | +142.5 | 0.3067 | 10.29 | 97 | X13 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
-| `CLK&!D&!DE&!Q` | `CLK&!D&!DE&!Q` | 10.76 | 11.83 | -9.1 | 0.168 | 5.807 | 97 | X6 pfet_01v8_hvt w=1 GIDL | 1.499 |
-| `CLK&!D&!DE&Q` | `CLK&!D&!DE&Q` | 18.31 | 6.978 | +162.4 | 0.3364 | 9.837 | 97 | X5 pfet_01v8_hvt w=0.42 GIDL | 4.497 |
-| `CLK&!D&DE&!Q` | `CLK&!D&DE&!Q` | 13.28 | 12.53 | +6.0 | 0.1434 | 7.236 | 98 | X6 pfet_01v8_hvt w=1 GIDL | 1.499 |
-| `CLK&!D&DE&Q` | `CLK&!D&DE&Q` | 14.25 | 7.189 | +98.2 | 0.399 | 7.517 | 95 | X11 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
+| `CLK&!D&!DE&!Q` | `CLK&!D&!DE&!Q` | 10.75 | 11.83 | -9.1 | 0.168 | 5.807 | 97 | X6 pfet_01v8_hvt w=1 GIDL | 1.499 |
+| `CLK&!D&!DE&Q` | `CLK&!D&!DE&Q` | 18.31 | 6.978 | +162.4 | 0.3363 | 9.836 | 97 | X5 pfet_01v8_hvt w=0.42 GIDL | 4.497 |
+| `CLK&!D&DE&!Q` | `CLK&!D&DE&!Q` | 13.28 | 12.53 | +6.0 | 0.1434 | 7.235 | 98 | X6 pfet_01v8_hvt w=1 GIDL | 1.499 |
+| `CLK&!D&DE&Q` | `CLK&!D&DE&Q` | 14.25 | 7.189 | +98.2 | 0.399 | 7.516 | 95 | X11 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `CLK&D&!DE&!Q` | `CLK&D&!DE&!Q` | 10.79 | 12.04 | -10.4 | 0.1885 | 5.807 | 97 | X6 pfet_01v8_hvt w=1 GIDL | 1.499 |
 | `CLK&D&!DE&Q` | `CLK&D&!DE&Q` | 20.75 | 5.651 | +267.1 | 0.3328 | 11.19 | 97 | X5 pfet_01v8_hvt w=0.42 GIDL | 4.497 |
-| `CLK&D&DE&!Q` | `CLK&D&DE&!Q` | 20.07 | 15.54 | +29.2 | 0.1626 | 10.99 | 98 | X5 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
+| `CLK&D&DE&!Q` | `CLK&D&DE&!Q` | 20.06 | 15.54 | +29.1 | 0.1625 | 10.98 | 99 | X5 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `CLK&D&DE&Q` | `CLK&D&DE&Q` | 23.28 | 8.055 | +189.0 | 0.308 | 12.62 | 98 | X5 pfet_01v8_hvt w=0.42 GIDL | 4.497 |

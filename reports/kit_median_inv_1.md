@@ -10,5 +10,5 @@ GIDL is the gate-induced drain and source leakage of all devices (BSIM4 igidl + 
 
 | state | kit when | leakage_power pW | kit pW | error % | I(VPWR) pA | I(VPB) pA | GIDL % | dominant device | its pA |
 |---|---|---|---|---|---|---|---|---|---|
-| `!A` | `!A` | 0.2049 | 0.1958 | +4.7 | 0.1138 | 3.469e-05 | 0 | X0 nfet_01v8 w=0.65 channel | 0.1131 |
-| `A` | `A` | 2.708 | 10.46 | -74.1 | 0.00457 | 1.5 | 100 | X1 pfet_01v8_hvt w=1 GIDL | 1.499 |
+| `!A` | `!A` | 0.2049 | 0.1958 | +4.6 | 0.1138 | -6.939e-06 | 0 | X0 nfet_01v8 w=0.65 channel | 0.1131 |
+| `A` | `A` | 2.708 | 10.46 | -74.1 | 0.004571 | 1.5 | 100 | X1 pfet_01v8_hvt w=1 GIDL | 1.499 |

@@ -11,16 +11,16 @@ GIDL is the gate-induced drain and source leakage of all devices (BSIM4 igidl + 
 | state | kit when | leakage_power pW | kit pW | error % | I(VPWR) pA | I(VPB) pA | GIDL % | dominant device | its pA |
 |---|---|---|---|---|---|---|---|---|---|
 | `!CLK&!GATE&!SCE` | `!CLK&!GATE&!GCLK&!SCE` | 8.174 | 13.88 | -41.1 | 0.1133 | 4.428 | 97 | X1 pfet_01v8_hvt w=1 GIDL | 1.499 |
-| `!CLK&!GATE&SCE` | `!CLK&!GATE&!GCLK&SCE` | 9.779 | 8.765 | +11.6 | 0.1834 | 5.25 | 97 | X7 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
+| `!CLK&!GATE&SCE` | `!CLK&!GATE&!GCLK&SCE` | 9.779 | 8.765 | +11.6 | 0.1834 | 5.249 | 97 | X7 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `!CLK&GATE&!SCE` | `!CLK&GATE&!GCLK&!SCE` | 12.22 | 8.609 | +42.0 | 0.185 | 6.606 | 97 | X7 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
-| `!CLK&GATE&SCE` | `!CLK&GATE&!GCLK&SCE` | 12.22 | 7.887 | +54.9 | 0.1799 | 6.606 | 97 | X7 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
-| `CLK&!GATE&!SCE&!GCLK` | `CLK&!GATE&!GCLK&!SCE` | 8.263 | 14.53 | -43.1 | 0.1619 | 4.428 | 96 | X1 pfet_01v8_hvt w=1 GIDL | 1.499 |
-| `CLK&!GATE&!SCE&GCLK` | `CLK&!GATE&GCLK&!SCE` | 12.6 | 7.08 | +77.9 | 0.3822 | 6.615 | 95 | X8 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
+| `!CLK&GATE&SCE` | `!CLK&GATE&!GCLK&SCE` | 12.22 | 7.887 | +54.9 | 0.1799 | 6.607 | 97 | X7 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
+| `CLK&!GATE&!SCE&!GCLK` | `CLK&!GATE&!GCLK&!SCE` | 8.262 | 14.53 | -43.1 | 0.1619 | 4.428 | 96 | X1 pfet_01v8_hvt w=1 GIDL | 1.499 |
+| `CLK&!GATE&!SCE&GCLK` | `CLK&!GATE&GCLK&!SCE` | 12.59 | 7.08 | +77.9 | 0.3822 | 6.615 | 95 | X8 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `CLK&!GATE&SCE&!GCLK` | `CLK&!GATE&!GCLK&SCE` | 12.41 | 15.38 | -19.3 | 0.148 | 6.748 | 98 | X8 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `CLK&!GATE&SCE&GCLK` | `CLK&!GATE&GCLK&SCE` | 16.59 | 6.495 | +155.5 | 0.2823 | 8.935 | 97 | X8 pfet_01v8_hvt w=0.42 GIDL | 4.497 |
-| `CLK&GATE&!SCE&!GCLK` | `CLK&GATE&!GCLK&!SCE` | 14.86 | 15.22 | -2.4 | 0.1495 | 8.106 | 98 | X8 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
+| `CLK&GATE&!SCE&!GCLK` | `CLK&GATE&!GCLK&!SCE` | 14.86 | 15.22 | -2.4 | 0.1495 | 8.105 | 98 | X8 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `CLK&GATE&!SCE&GCLK` | `CLK&GATE&GCLK&!SCE` | 19.04 | 6.338 | +200.4 | 0.2838 | 10.29 | 97 | X8 pfet_01v8_hvt w=0.42 GIDL | 4.497 |
-| `CLK&GATE&SCE&!GCLK` | `CLK&GATE&!GCLK&SCE` | 14.85 | 14.5 | +2.4 | 0.1444 | 8.105 | 98 | X8 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
+| `CLK&GATE&SCE&!GCLK` | `CLK&GATE&!GCLK&SCE` | 14.85 | 14.5 | +2.4 | 0.1444 | 8.106 | 98 | X8 pfet_01v8_hvt w=0.42 GIDL | 2.249 |
 | `CLK&GATE&SCE&GCLK` | `CLK&GATE&GCLK&SCE` | 19.03 | 5.617 | +238.8 | 0.2787 | 10.29 | 97 | X8 pfet_01v8_hvt w=0.42 GIDL | 4.497 |
 
 Impossible combinations (4, not simulated):
