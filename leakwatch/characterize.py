@@ -1,6 +1,6 @@
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit as kitmod
@@ -51,12 +51,15 @@ class Library:
     setups: dict
     options: str
     reachable: dict
+    shared: dict = field(default_factory=dict)      # section -> results.simulator, hashed once a run
 
     def stamps(self, corners: list[kitmod.Corner], probabilities: dict) -> dict:
         """{(cell, section): stamp} for the sections of `corners`."""
         out = {}
         for section in dict.fromkeys(c.process for c in corners):
-            shared = results.simulator(self.kit.models, section, self.kit.spinit)
+            if section not in self.shared:
+                self.shared[section] = results.simulator(self.kit.models, section, self.kit.spinit)
+            shared = self.shared[section]
             for cell in BUILT_CELLS:
                 out[(cell, section)] = results.stamp(self.setups[cell], self.options, shared, probabilities.get(cell))
         return out
