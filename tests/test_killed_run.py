@@ -57,6 +57,11 @@ def test_killed_run_keeps_the_first_cells_entries_and_leaves_no_process(tmp_path
         time.sleep(0.05)
     else:
         pytest.fail("inv_1's two entries never appeared")
+    # the worker starts its sessions one after another, so wait for the next ngspice of the run
+    for _ in range(WAITS):
+        if "ngspice" in group_processes(run.pid).values():
+            break
+        time.sleep(0.01)
     assert "ngspice" in group_processes(run.pid).values()
     os.kill(run.pid, sig)
     run.wait()
